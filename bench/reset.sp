@@ -1,0 +1,31 @@
+chasp pfd reset overlap at zero phase error
+.include netlist/chasp.sp
+.include bench/stimulus.inc
+
+* supply, reference and pins
+vdd vdd 0 {vdd}
+iref vdd iref 10u
+ven en 0 {vdd}
+vrange range 0 {vdd}
+
+xref ref 0 bench_clock delay=1n
+xfb fb 0 bench_clock delay=1n
+
+xdut ref fb iref range en out vdd 0 chasp
+vsense out out_held 0
+vout out_held 0 0.55
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save vdd xdut.up_n xdut.dn_n
+tran 1p 9n 6n
+let half = v(vdd)[0]/2
+unlet up_fall dn_fall up_rise dn_rise
+meas tran up_fall when xdut.up_n=$&half fall=1 td=6.5n
+meas tran dn_fall when xdut.dn_n=$&half fall=1 td=6.5n
+meas tran up_rise when xdut.up_n=$&half rise=1 td=6.5n
+meas tran dn_rise when xdut.dn_n=$&half rise=1 td=6.5n
+echo edges $&up_fall $&dn_fall $&up_rise $&dn_rise
+.endc
+.end

@@ -1,0 +1,47 @@
+chasp pump current after a RANGE toggle
+.include netlist/chasp.sp
+.include bench/stimulus.inc
+.param lag=300p
+
+* supply, reference and pins
+vdd vdd 0 {vdd}
+iref vdd iref 10u
+ven en 0 {vdd}
+
+* RANGE up at a falling REF edge at 30 ns, down again at 70 ns
+vrange range 0 pwl(0 0 30n 0 30.03n {vdd} 70n {vdd} 70.03n 0)
+
+xref ref 0 bench_clock delay=1n
+xfb fb 0 bench_clock delay={1n + lag}
+
+xdut ref fb iref range en out vdd 0 chasp
+vsense out out_held 0
+vout out_held 0 0.55
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save vsense#branch
+let case = 0
+foreach lag 3e-10 -3e-10
+  let case = case + 1
+  alterparam lag = $lag
+  reset
+  tran 5p 110n
+  echo edge $&case 30e-9
+  echo edge $&case 70e-9
+
+  * charge of each cycle, window centred on its REF edge
+  let cycle = 10
+  while cycle < 55
+    let from = 2n*cycle
+    let to = from + 2n
+    let edge = from + 1n
+    unlet charge
+    meas tran charge integ vsense#branch from=$&from to=$&to
+    echo cycle $&case $&edge $&charge
+    let cycle = cycle + 1
+  end
+end
+.endc
+.end

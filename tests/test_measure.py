@@ -1,0 +1,196 @@
+import math
+import os
+import subprocess
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+PS = 1e-12
+FC = 1e-15
+UA = 1e-6
+ERRORS_PS = [0, 10, -10, 20, -20, 50, -50, 100, -100, 200, -200, 400, -400]
+HERE = os.path.dirname(__file__)
+
+
+def linear(icp, offset=0.0, errors=ERRORS_PS):
+    return [(e * PS, icp * e * PS + offset) for e in errors]
+
+
+# charge against phase error
+
+def test_linear_charge_has_no_error():
+    ratio, icp = measure.charge_error_ratio(linear(100 * UA, offset=0.05 * FC))
+    assert ratio == pytest.approx(0.0, abs=1e-9)
+    assert icp == pytest.approx(100 * UA)
+
+
+def test_dead_zone_is_caught():
+    points = [(e, 0.0 if abs(e) <= 20 * PS else 100 * UA * e) for e, _ in linear(100 * UA)]
+    ratio, _ = measure.charge_error_ratio(points)
+    # worst at 20 ps: 2 fC lost against the 0.3 fC floor
+    assert ratio == pytest.approx(2.0 / 0.3, rel=1e-6)
+
+
+def test_double_gain_on_one_side():
+    points = [(e, 100 * UA * e * (2 if e < 0 else 1)) for e, _ in linear(1.0)]
+    ratio, icp = measure.charge_error_ratio(points)
+    assert icp == pytest.approx(150 * UA)
+    # worst at -400 ps: 80 fC measured against 60 fC ideal, bound 6 fC
+    assert ratio == pytest.approx(20 / 6, rel=1e-6)
+
+
+def test_charge_worst_in_both_orders():
+    points = linear(100 * UA)
+    points = [(e, q + (0.6 * FC if e == 10 * PS else 0) + (0.9 * FC if e == -20 * PS else 0)) for e, q in points]
+    forward, _ = measure.charge_error_ratio(points)
+    backward, _ = measure.charge_error_ratio(list(reversed(points)))
+    assert forward == pytest.approx(3.0) and backward == pytest.approx(3.0)
+
+
+def test_charge_of_the_wrong_sign_fails():
+    with pytest.raises(MeasureError):
+        measure.charge_error_ratio(linear(-100 * UA))
+
+
+def test_charge_needs_its_end_points():
+    with pytest.raises(MeasureError):
+        measure.charge_error_ratio(linear(100 * UA, errors=[0, 10, -10, 200, -200]))
+
+
+# static phase offset
+
+def test_offset_known_answer():
+    points = [(e * PS, 100 * UA * (e + 2.0) * PS) for e in (-10, 0, 10)]
+    assert measure.offset_ps(points) == pytest.approx(2.0)
+    points = [(e * PS, 100 * UA * (e - 3.5) * PS) for e in (0, 10, -10)]
+    assert measure.offset_ps(points) == pytest.approx(3.5)
+
+
+def test_offset_outside_the_points_is_extrapolated():
+    points = [(e * PS, 100 * UA * (e + 25.0) * PS) for e in (-10, 0, 10)]
+    assert measure.offset_ps(points) == pytest.approx(25.0)
+
+
+def test_offset_of_a_reversed_pump_fails():
+    with pytest.raises(MeasureError):
+        measure.offset_ps([(e * PS, -100 * UA * e * PS) for e in (-10, 0, 10)])
+
+
+# currents
+
+def current_rows(high_up, high_down, low_up, low_down):
+    rows = []
+    for vout in (0.4, 0.55, 0.7):
+        rows.append((1, 1, vout, high_up(vout)))
+        rows.append((1, -1, vout, -high_down(vout)))
+        rows.append((0, 1, vout, low_up(vout)))
+        rows.append((0, -1, vout, -low_down(vout)))
+    return rows
+
+
+def test_currents_known_answer():
+    rows = current_rows(lambda v: 101 * UA, lambda v: 99 * UA, lambda v: 25 * UA, lambda v: 26 * UA)
+    result = measure.currents(rows)
+    assert result["mismatch_high_pct"] == pytest.approx(2.0)
+    assert result["mismatch_low_pct"] == pytest.approx(1 / 25.5 * 100)
+    assert result["range_high_error_pct"] == pytest.approx(1.0)
+    assert result["range_low_error_pct"] == pytest.approx(4.0)
+
+
+def test_currents_worst_in_both_orders():
+    steep = lambda v: (100 + 10 * (v - 0.55)) * UA  # noqa: E731
+    flat = lambda v: 100 * UA  # noqa: E731
+    for up, down in ((steep, flat), (flat, steep)):
+        result = measure.currents(current_rows(up, down, flat, flat))
+        # worst at 0.4 V, where the steep side reads 98.5 uA
+        assert result["mismatch_high_pct"] == pytest.approx(1.5 / 99.25 * 100)
+        assert result["mismatch_low_pct"] == pytest.approx(0.0)
+
+
+def test_down_current_of_the_wrong_sign_fails():
+    rows = current_rows(lambda v: 100 * UA, lambda v: -100 * UA, lambda v: 25 * UA, lambda v: 25 * UA)
+    with pytest.raises(MeasureError):
+        measure.currents(rows)
+
+
+def test_missing_down_sample_fails():
+    rows = current_rows(lambda v: 100 * UA, lambda v: 100 * UA, lambda v: 25 * UA, lambda v: 25 * UA)
+    rows = [row for row in rows if not (row[0] == 1 and row[1] == -1 and row[2] == 0.7)]
+    with pytest.raises(MeasureError):
+        measure.currents(rows)
+
+
+# settling
+
+def test_settle_known_answer():
+    # charge steps at 20 ns and decays with 2 ns, REF edges every 2 ns from 21 ns
+    tau = 2e-9
+    cycles = [(21e-9 + 2e-9 * k, 30 * FC * (1 - 0.5 * math.exp(-(2e-9 * k) / tau))) for k in range(30)]
+    # 0.5 exp(-t/tau) < 0.02 from t = tau ln 25 = 6.44 ns, so the cycle at 21 + 8 ns is the first inside
+    assert measure.settle_time(cycles, 20e-9) == pytest.approx(9e-9)
+    assert measure.settle_time(list(reversed(cycles)), 20e-9) == pytest.approx(9e-9)
+
+
+def test_settle_downward_step():
+    cycles = [(21e-9 + 2e-9 * k, 30 * FC * (1 + 3.0 * (k < 5))) for k in range(20)]
+    assert measure.settle_time(cycles, 20e-9) == pytest.approx(11e-9)
+
+
+def test_settle_still_moving_fails():
+    cycles = [(21e-9 + 2e-9 * k, 30 * FC * (1 + 0.1 * k)) for k in range(10)]
+    with pytest.raises(MeasureError):
+        measure.settle_time(cycles, 20e-9)
+
+
+# function and reset
+
+def test_function_error_worst_of_the_blocks():
+    blocks = [(20, 100 * PS, 180 * FC), (20, -100 * PS, -230 * FC)]
+    assert measure.function_error_pct(blocks) == pytest.approx(15.0)
+    assert measure.function_error_pct(list(reversed(blocks))) == pytest.approx(15.0)
+
+
+def test_function_block_of_reversed_sign():
+    assert measure.function_error_pct([(20, 100 * PS, -200 * FC)]) == pytest.approx(200.0)
+
+
+def test_overlap_known_answer():
+    assert measure.overlap_ps([(1.00e-9, 1.01e-9, 1.08e-9, 1.07e-9)]) == pytest.approx(60.0)
+
+
+def test_overlap_swapped_edges_fail():
+    with pytest.raises(MeasureError):
+        measure.overlap_ps([(1.08e-9, 1.07e-9, 1.00e-9, 1.01e-9)])
+
+
+# log reading
+
+def test_garbled_and_missing_lines_fail():
+    with pytest.raises(MeasureError):
+        measure.samples("charge 1 0.0 abc\n", "charge", 3)
+    with pytest.raises(MeasureError):
+        measure.samples("charge 1 0.0\n", "charge", 3)
+    with pytest.raises(MeasureError):
+        measure.samples("nothing here\n", "charge", 3)
+    with pytest.raises(MeasureError):
+        measure.samples("charge 1 0.0 nan\n", "charge", 3)
+
+
+def test_command_line_on_a_log(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("".join(f"charge {e * PS:g} {100 * UA * (e + 1.5) * PS:g}\n" for e in (-10, 0, 10)))
+    done = subprocess.run([sys.executable, os.path.join(HERE, "..", "bench", "measure.py"), "offset", str(log)],
+                          capture_output=True, text=True)
+    assert done.returncode == 0
+    assert done.stdout.strip() == "spo_ps = 1.5"
+
+
+def test_command_line_without_log_fails(tmp_path):
+    done = subprocess.run([sys.executable, os.path.join(HERE, "..", "bench", "measure.py"), "offset",
+                           str(tmp_path / "absent.log")], capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "spo_ps" not in done.stdout
