@@ -27,9 +27,9 @@ foreach span 1 0
     alterparam lag = $lag
     reset
     tran 2p 10n 7.9n
-    unlet charge
-    meas tran charge integ vsense#branch from=8n to=10n
-    echo charge $span $lag $&charge
+    unlet q
+    meas tran q integ vsense#branch from=8n to=10n
+    echo charge $span $lag $&q
   end
 end
 .endc

@@ -15,10 +15,10 @@ xfb fb 0 bench_clock delay={hold_up > 0.5 ? 1u : 1n} period=4u
 
 xdut ref fb iref range en out vdd 0 chasp
 
-* output staircase, 0.4 to 0.7 V in 50 mV steps of 10 ns
+* output staircase, 0.4 to 0.7 V in 50 mV steps of 50 ns, so the buffer settles dum on each
 vsense out out_held 0
-vout out_held 0 pwl(0 0.4 13n 0.4 14n 0.45 23n 0.45 24n 0.5 33n 0.5 34n 0.55 43n 0.55
-+ 44n 0.6 53n 0.6 54n 0.65 63n 0.65 64n 0.7 73n 0.7)
+vout out_held 0 pwl(0 0.4 50n 0.4 51n 0.45 100n 0.45 101n 0.5 150n 0.5 151n 0.55 200n 0.55
++ 201n 0.6 250n 0.6 251n 0.65 300n 0.65 301n 0.7 350n 0.7)
 
 .option method=gear reltol=1e-4
 .control
@@ -29,13 +29,13 @@ foreach span 1 0
     alterparam span = $span
     alterparam hold_up = $hold
     reset
-    tran 20p 73n
+    tran 100p 350n
     let direction = 2*$hold - 1
     let step = 0
     while step < 7
       let vstep = 0.4 + 0.05*step
-      let from = 10n*step + 10n
-      let to = from + 3n
+      let to = 50n*step + 50n
+      let from = to - 10n
       meas tran iout avg vsense#branch from=$&from to=$&to
       echo current $span $&direction $&vstep $&iout
       let step = step + 1

@@ -20,19 +20,16 @@ vout out_held 0 {vout}
 .control
 set num_threads=1
 save vsense#branch out xdut.dum
-foreach lag 0 1e-11 -1e-11
+foreach lag 1e-11 -1e-11 0
   alterparam lag = $lag
   reset
   tran 2p 10n 7.9n
-  unlet charge
-  meas tran charge integ vsense#branch from=8n to=10n
-  echo charge $lag $&charge
+  unlet q
+  meas tran q integ vsense#branch from=8n to=10n
+  echo charge $lag $&q
 end
 
-* dum against out over the last cycle at zero error
-alterparam lag = 0
-reset
-tran 2p 10n 7.9n
+* dum against out over the last cycle, at zero error
 unlet dum_avg out_avg
 meas tran dum_avg avg xdut.dum from=8n to=10n
 meas tran out_avg avg out from=8n to=10n

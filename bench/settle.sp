@@ -37,9 +37,9 @@ foreach lag 3e-10 -3e-10
     let from = 2n*cycle
     let to = from + 2n
     let edge = from + 1n
-    unlet charge
-    meas tran charge integ vsense#branch from=$&from to=$&to
-    echo cycle $&case $&edge $&charge
+    unlet q
+    meas tran q integ vsense#branch from=$&from to=$&to
+    echo cycle $&case $&edge $&q
     let cycle = cycle + 1
   end
 end
