@@ -2,12 +2,12 @@
 .subckt chasp_pump GP_OUT GP_DUM GN_OUT GN_DUM SRC_P SRC_N OUT DUM VDD VSS
 
 * pmos steering pair
-xsp_out SRC_P GP_OUT OUT VDD sg13_lv_pmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ 100 uA at under 30 mV in the slow corner, shared drain on src_p
-xsp_dum SRC_P GP_DUM DUM VDD sg13_lv_pmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ same as the out switch, so src_p sees one load either way
+xsp_out SRC_P GP_OUT OUT VDD sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ up current stays flat to 0.7 V at ss_cold; wider only loads the drivers and src_p
+xsp_dum SRC_P GP_DUM DUM VDD sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ same as the out switch, so src_p sees one load either way
 
 * nmos steering pair
-xsn_out SRC_N GN_OUT OUT VSS sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u $ 100 uA at under 30 mV in the slow corner, shared drain on src_n
-xsn_dum SRC_N GN_DUM DUM VSS sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u $ same as the out switch
+xsn_out SRC_N GN_OUT OUT VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ down current stays flat to 0.4 V at ss_cold, shared drain on src_n
+xsn_dum SRC_N GN_DUM DUM VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ same as the out switch
 
 * dummy-node decap
 xc_dum DUM VSS cap_cmim w=36.5u l=36.5u $ about 2 pF, holds dum through each pulse
