@@ -9,7 +9,7 @@ iref vdd iref 10u
 ven en 0 {vdd}
 vrange range 0 {span*vdd}
 
-* fb lags ref by the phase error
+* fb lags ref by the phase error, twenty cycles to settle dum before the measured one
 xref ref 0 bench_clock delay=1n
 xfb fb 0 bench_clock delay={1n + lag}
 
@@ -26,9 +26,9 @@ foreach span 1 0
     alterparam span = $span
     alterparam lag = $lag
     reset
-    tran 2p 10n 7.9n
+    tran 5p 42n 39.9n
     unlet q
-    meas tran q integ vsense#branch from=8n to=10n
+    meas tran q integ vsense#branch from=40n to=42n
     echo charge $span $lag $&q
   end
 end

@@ -23,16 +23,16 @@ save vsense#branch out xdut.dum
 foreach lag 1e-11 -1e-11 0
   alterparam lag = $lag
   reset
-  tran 2p 10n 7.9n
+  tran 5p 22n 19.9n
   unlet q
-  meas tran q integ vsense#branch from=8n to=10n
+  meas tran q integ vsense#branch from=20n to=22n
   echo charge $lag $&q
 end
 
 * dum against out over the last cycle, at zero error
 unlet dum_avg out_avg
-meas tran dum_avg avg xdut.dum from=8n to=10n
-meas tran out_avg avg out from=8n to=10n
+meas tran dum_avg avg xdut.dum from=20n to=22n
+meas tran out_avg avg out from=20n to=22n
 let dum_minus_out = (dum_avg - out_avg)*1e3
 echo "dum_minus_out_mv = $&dum_minus_out"
 .endc

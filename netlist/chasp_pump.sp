@@ -2,7 +2,7 @@
 .subckt chasp_pump GP_OUT GP_DUM GN_OUT GN_DUM SRC_P SRC_N OUT DUM VDD VSS
 
 * pmos steering pair
-xsp_out SRC_P GP_OUT OUT VDD sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ up current stays flat to 0.7 V at ss_cold; wider only loads the drivers and src_p
+xsp_out SRC_P GP_OUT OUT VDD sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ up current flat to 0.7 V at ss_cold, no wider to spare the drivers and src_p
 xsp_dum SRC_P GP_DUM DUM VDD sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ same as the out switch, so src_p sees one load either way
 
 * nmos steering pair
