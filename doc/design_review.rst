@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed before design work began, by reviewers who had only the specification and the plan and worked concrete cases through it by hand. A second reading of the plan added case S1. Every finding below was accepted and fixed in the architecture, and none eases a limit of the specification. The last column names the row, test or run that covers each finding, and says plainly where that part is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A RANGE change that switches the cascode gates kicks about 75 fC onto the shared NMOS mirror gate, which only the 10 uA diode restores, so the current needs 55 to 85 ns to settle within 2%.
+     - high
+     - Every leg conducts at all times, and static switch pairs at the leg drains steer an unused leg to DUM. No bias line steps on a RANGE change, and EN alone cuts the legs.
+     - range_settle (settle bench) at every corner
+   * - R2
+     - At ss_cold the overlap allowed by the plan, together with a per-edge skew limit of 2 ps, sums to 6.4 to 7.9 ps of offset.
+     - high
+     - Overlap of 50 to 70 ps at tt, at most 100 ps at the slowest and at least 40 ps at the fastest point. The swarm limits the UP and DN edge skew and on-time difference to 1 ps each, and the winner is re-checked at ss_cold and ff_hot.
+     - offset at every corner, and the re-check in the recorded sizing run
+   * - R3
+     - The sampled offset row had no random terms. Minimum-width logic gives about 1 ps of random on-time difference, and the shared NMOS feeder and PMOS diode do not average over the legs, so the worst of 20 samples lands near 6 to 7 ps.
+     - high
+     - At least 2 um NMOS and 4 um PMOS on every device of the UP-only and DN-only paths, as a bound of the search. The feeder and the PMOS diode have four legs' gate area.
+     - offset_mc
+   * - R4
+     - Each cycle both source nodes share charge between DUM and OUT, so buffer offset becomes phase offset at about 1.2 ps per mV. The planned 10 mV of 3-sigma offset gave 9 to 24 ps.
+     - high
+     - src_p plus src_n at most 120 fF, buffer offset sigma at most 0.4 mV, gain of at least 60 dB and Gm of at least 1.5 mS over 0.4 to 0.7 V. The offset bench prints V(DUM) - V(OUT) beside the offset.
+     - offset, offset_mc, buffer bench
+   * - R5
+     - The function figure divided the net charge by a summed error of zero (20 cycles at +100 ps and 20 at -100 ps), and the filter started wherever leakage had left it.
+     - high
+     - Each block of cycles is judged against its own charge and the worst is reported. The filter starts at 0.55 V and the errors begin at 250 ns.
+     - function_tt and function
+   * - R6
+     - Charge shared between the source nodes and a 1 pF C2 lost 13 to 21% of each pulse at ss_cold.
+     - high
+     - Source nodes at most 120 fF and C2 of the reference filter raised to 3 pF (C1 30 pF, R 3 kohm), so the loss is near 4%. The model carries the loss.
+     - function rows; model_charge once the model exists (not built yet)
+   * - R7
+     - With the pump held, the idle down legs pull 100 uA from DUM against a class-A output that sources 30 to 40 uA, so DUM falls to the rail within 20 ns.
+     - high
+     - Class-AB buffer output for 120 uA either way. The settle bench keeps REF running with a fixed error of +300 ps and of -300 ps.
+     - range_settle, and DUM against OUT with the pump held in the buffer bench
+   * - R8
+     - chasp_ctrl applies RANGE at REF edges, and benches without REF edges would never apply it.
+     - medium
+     - REF runs in every bench, RANGE changes at a falling REF edge, and the whole-circuit benches hold the synthesised chasp_ctrl once it exists.
+     - settle and function benches; the logic bench once chasp_ctrl exists (not built yet)
+   * - R9
+     - A 16-cycle enable hold (32 ns) is shorter than the mirror gates' settling from the rail (time constant near 22 ns), so the first pumped cycles lose about 10%.
+     - medium
+     - A 64-cycle hold in chasp_ctrl, sized again from the measured enable settling. The function bench starts its errors at 250 ns, after the hold.
+     - function rows; the hold itself with chasp_ctrl (not built yet)
+   * - R10
+     - The matching area assumed gm/Id of 10, but at 100 mV of overdrive it is 13 to 15, so 50 um2 legs give 3.6 to 3.8% at 3 sigma.
+     - medium
+     - Legs of at least 90 um2 (NMOS) and 40 um2 (PMOS) at L of 1.5 um or more, and systematic mismatch under 1% at tt.
+     - mismatch_low_mc and mismatch_high_mc
+   * - R11
+     - The widest overlap (ss, 1.08 V, 105 C) and the narrowest (ff, 1.32 V, -40 C) fall outside the three locked corners.
+     - medium
+     - reset_width holds at both ends of the temperature range at every corner, and the offset and charge benches run once at those crossings before the corners close.
+     - reset_width; the crossing runs are part of closing the corners (not run yet)
+   * - R12
+     - Two extra delay stages add about 30 ps to a 60 ps overlap and stay under 150 ps, so the planted reset fault would pass.
+     - medium
+     - The planted fault loads the reset delay chain with four times its capacitance, which exceeds 150 ps at every corner and moves the model's reset width.
+     - the reset fault entry (not built yet)
+   * - R13
+     - Inertia 0.9 with cognitive and social weights of 2.0 lies outside the stable region of the update, so particles pile up on the walls and the grid test passes by luck.
+     - minor
+     - Weights kept, velocity clamped to a fifth of each range, positions held inside the box and the velocity cleared at a wall.
+     - the inverter grid test of the swarm
+   * - S1
+     - The swarm's skew was the difference of the UP and DN on-times, which reads 0 ps when both UP edges lag the DN edges by the same 20 ps. Such a design ranks as feasible, yet each cycle takes about 2 fC from OUT and returns it, a 0.7 mV pulse on 3 pF at 500 MHz that no charge or offset row sees.
+     - high
+     - The skew is the larger of the turn-on and turn-off time differences between the UP and DN switch gates, each held to 1 ps, and the on-time difference stays a further limit of 1 ps.
+     - the skew test of the swarm and the recorded sizing run

@@ -1,0 +1,49 @@
+Design failures
+===============
+
+Each failure met while the circuit was brought up at tt is kept here with its cause and its fix. Figures come from the schematic unless a line says otherwise.
+
+Mirror bank
+-----------
+
+Mirroring between channel lengths
+   The feeder of the PMOS diode was first drawn at a different L from the legs. In this kit the NMOS threshold falls with L (at gm/Id of 14, Vgs is 0.314 V at 1.5 um and 0.280 V at 3 um), so the copied current was off by several percent. The feeder and the PMOS diode are now built from leg units, two in series by two in parallel, which gives one leg's current with four legs' area at the leg's own L.
+
+Start-up deadlock
+   The NMOS cascode bias was fed from the PMOS mirror, which itself needed that bias, so the bank could rest at zero current after EN rose. The NMOS cascode bias is now fed from a copy of the PMOS cascode-bias diode, which hangs off the reference alone.
+
+Slow enable
+   EN first pulled IREF and the bias lines to the rails. The 10 uA reference then had to recharge about 8 pF, which took 300 to 355 ns. EN now opens the steering switches at the leg drains and leaves the bias running, so the legs recover in 65 to 112 ns. The bias draws about 37 uA while the macro is disabled.
+
+Cascode bias from a triode replica
+   A triode replica set the leg drains near 0.1 V. The down current fell off at an output of 0.405 V and the mismatch reached 1.5% at tt and 2.2% at ff_hot. The bias went back to a long diode (2/4 um).
+
+Pump
+----
+
+Weak steering switches
+   The first-cut switches (8 um PMOS, 3 um NMOS) dropped 165 mV and 120 mV at 100 uA, far beyond the 50 mV that the headroom allows. The switches were widened to 40 um and 24 um, with range switches of 16 um and 8 um, for 44.8 mV and 33.4 mV together at ss_cold. The larger switches load the drivers and the source nodes more (see below).
+
+Buffer
+------
+
+Miller zero in the right half plane
+   A 1 kohm series resistor was below 1/gm of the output devices (2 to 3 kohm), so the zero of the compensation sat near or in the right half plane and the phase margin was 7 to 11 degrees. The resistor is now about 7 kohm with 3.5 pF, for at least 76 degrees at tt, ss_cold and ff_hot.
+
+Voltage injection alone misread the margin
+   The input pairs put a few pF on INN, comparable to the load on DUM, so the voltage ratio of a single injection read a capacitive divider near crossover. It gave 56 degrees at ff_hot where the loop had 50. The buffer bench combines voltage and current injection as in Middlebrook's method.
+
+Cascode biases at the corners
+   The bottom NMOS cascode had 46 mV across it at ff_hot (triode), and a wider bias diode then starved the mirror at ss_cold. The bias diode is now 1.5/4 um. The top PMOS cascode went into triode while sinking at ff_hot (71 dB of gain, 2.7 mV of DUM error), fixed by widening its bias diode from 2 to 3 um (78 dB, 1.8 mV).
+
+Slow bias node
+   About 900 um2 of PMOS gate hung on the IBUF node, so the 10 uA bias took over 300 ns to come up. The W and L of the sources fed from it were halved.
+
+Benches
+-------
+
+Staircase too fast for the buffer
+   The currents bench first stepped the output by 50 mV every 10 ns. The buffer had not settled DUM by the end of each step, and the current that its input pairs pass between OUT and DUM while DUM slews was read as pump current (50% low-range mismatch). The steps are now 50 ns long and the current is averaged over the last 10 ns of each.
+
+Sample tags read as figures
+   The charge bench echoed its samples under the same name as its measure, whose own line the post script then failed to parse. Measures and sample tags now have different names.
