@@ -18,6 +18,13 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# full particle-swarm search of the pfd and drivers, then its widths into the netlists
+sizing:
+	$(PYTHON) -m sizing.pfd_drv --seed 1 --workers 3 --out runs/sizing
+
+widths:
+	$(PYTHON) -m sizing.apply_widths runs/sizing/result.json
+
 # the whole sign-off; its last line decides, and the open list follows
 signoff:
 	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
