@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, by reviewers who had only the specification and the plan and worked concrete cases through it by hand. A second reading of the plan added case S1. Every finding below was accepted and fixed in the architecture, and none eases a limit of the specification. The last column names the row, test or run that covers each finding, and says plainly where that part is not built yet.
+The plan was reviewed before design work began, by reviewers who had only the specification and the plan and worked concrete cases through it by hand. A second reading of the plan added case S1, and the first simulations of the whole circuit revised two budgets (V1, V2). Every finding below was accepted and fixed in the architecture, and none eases a limit of the specification. The last column names the row, test or run that covers each finding, and says plainly where that part is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -82,3 +82,13 @@ The plan was reviewed before design work began, by reviewers who had only the sp
      - high
      - The skew is the larger of the turn-on and turn-off time differences between the UP and DN switch gates, each held to 1 ps, and the on-time difference stays a further limit of 1 ps.
      - the skew test of the swarm and the recorded sizing run
+   * - V1
+     - The planned 60 ps from the reset net to the last switch gate is out of reach. An FO4 inverter takes 61 ps at tt, and three stages follow the reset net. The planned 50 to 70 ps overlap left runt pulses at the switch gates, so the dummy switches never turned off and the function bench read 103%.
+     - high
+     - The search holds the delay to 140 ps, the overlap at the PFD outputs to 80 to 100 ps at tt (about 1.55 times that at ss_cold, inside the 150 ps row), and every switch gate and PFD output to within 60 mV of its rail. The skew and on-time limits stay at 1 ps.
+     - the recorded sizing run, reset_width, function rows
+   * - V2
+     - The pump switches first met the 50 mV drop budget at 40 um (PMOS) and 24 um (NMOS), which loaded the drivers heavily and put about 466 fF on src_p and src_n together in the high range, against the 120 fF budget.
+     - medium
+     - The switches are 16 um and 10 um. Their drop exceeds 50 mV, but the leg and its cascode stay in saturation, and the currents stay flat to 0.7 V (up) and 0.4 V (down) at ss_cold.
+     - mismatch and range rows at every corner

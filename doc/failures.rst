@@ -47,3 +47,24 @@ Staircase too fast for the buffer
 
 Sample tags read as figures
    The charge bench echoed its samples under the same name as its measure, whose own line the post script then failed to parse. Measures and sample tags now have different names.
+
+PFD and drivers
+---------------
+
+Reset-to-switch delay out of reach
+   An FO4 inverter measures 61 ps at tt with junction areas, and three stages lie between the reset net and a switch gate (the output NAND3 and two driver stages). Five searches ended between 127 and 147 ps against the planned 60 ps. The limit of the search is now 140 ps (see the design review).
+
+Runt pulses at the switch gates
+   A reset overlap of 50 to 70 ps is too short for the PFD and the drivers to swing the switch gates fully. At zero error UP_N and DN_N fell only to 0.26 V and 0.33 V, and GP_DUM rose only to 0.81 V, so the PMOS dummy switch never turned off. With 100 ps of error GN_DUM never fell through mid-rail, so the down current during the short DN pulse was shared with DUM. The function bench read 103% (406 fC against 200 fC in the lagging block). The search now holds a full-swing limit on the PFD outputs and the four switch gates, and the overlap window is 80 to 100 ps at tt.
+
+One-stage drivers break before they make
+   A transmission gate followed by one inverter broke early on one edge of each pair, whatever the widths. The chains have two stages or more.
+
+Crossings gamed by a half-swing gate
+   One search found a GN_DUM that peaked at 0.567 V, so the dummy switch never turned off and the make-before-break figure looked good for the wrong reason. The swing-shortfall limit closes that hole.
+
+Penalty weights of the search
+   With the excess in absolute ps the delay excess swamped the others and the skew came out at 12.6 ps. With each excess over its limit the overlap rose to 161 ps. Each excess is now divided by its own scale, the overlap by half its window.
+
+Pump load changed under the search
+   The pump switches changed twice while the drivers were being sized, so one search ran on a stale load. The search now copies the pump netlist once per run and records its hash.
