@@ -1,4 +1,4 @@
-chasp_buf loop gain, output conductance and dummy-node error against the mirror bank and pump
+chasp_buf loop gain, input coupling, output conductance and dummy-node error against the mirror bank and pump
 .include netlist/chasp_buf.sp
 .include netlist/chasp_mirror.sp
 .include netlist/chasp_pump.sp
@@ -16,7 +16,8 @@ vgn_dum gn_dum 0 {pump < -0.5 ? 0 : vdd}
 
 xmirror iref vdd vdd src_p src_n dum ibuf vdd 0 chasp_mirror
 xpump gp_out gp_dum gn_out gn_dum src_p src_n out dum vdd 0 chasp_pump
-xbuf out inn dum ibuf vdd vdd 0 chasp_buf
+vinp out inp 0
+xbuf inp inn dum ibuf vdd vdd 0 chasp_buf
 
 * output held, injection point between dum and inn
 vout out 0 {out_level}
@@ -25,7 +26,7 @@ iinject 0 dum dc 0 ac {inject_i}
 
 .control
 set num_threads=1
-save v(dum) v(inn) v(out) i(vinject)
+save v(dum) v(inn) v(out) i(vinject) i(vinp)
 foreach level 0.4 0.55 0.7
   echo output held at $level V
 
@@ -52,15 +53,22 @@ foreach level 0.4 0.55 0.7
   let loop = (voltage_loop*current_loop - 1)/(voltage_loop + current_loop + 2)
   let loop_db = db(loop)
   let loop_phase = 180/pi*cph(loop)
-  unlet unity_hz phase_cross phase_margin unity_mhz gain_db gm_ms
+  unlet unity_hz phase_cross phase_margin unity_mhz gain_db gm_ms coupling_f coupling_ff
   meas ac unity_hz when loop_db=0
   meas ac phase_cross find loop_phase at=$&unity_hz
   let phase_margin = 180 + phase_cross
   let unity_mhz = unity_hz/1e6
   let gain_db = loop_db[0]
+
+  * coupling from inn to inp, as the capacitance that passes the same current at 1 MHz
+  let coupling = -imag(i(vinp)/v(inn))/(2*pi*frequency)
+  meas ac coupling_f find coupling at=1e6
+  let coupling_ff = 1e15*coupling_f
+
   echo phase_margin_deg = $&phase_margin
   echo unity_gain_mhz = $&unity_mhz
   echo dc_gain_db = $&gain_db
+  echo coupling_ff = $&coupling_ff
 
   * closed-loop output conductance at 10 Hz, which turns a leg mismatch current into dum against out
   let gm_ms = 1e3/mag(v(dum)[0])
