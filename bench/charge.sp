@@ -30,6 +30,7 @@ foreach span 1 0
     unlet q
     meas tran q integ vsense#branch from=40n to=42n
     echo charge $span $lag $&q
+    destroy all
   end
 end
 .endc

@@ -42,6 +42,7 @@ foreach span 1 0
       echo current $span $&direction $&vstep $&iout
       let step = step + 1
     end
+    destroy all
   end
 end
 .endc

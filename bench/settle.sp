@@ -22,14 +22,12 @@ vout out_held 0 0.55
 .control
 set num_threads=1
 save vsense#branch
-let case = 0
 foreach lag 3e-10 -3e-10
-  let case = case + 1
   alterparam lag = $lag
   reset
   tran 5p 110n
-  echo edge $&case 30e-9
-  echo edge $&case 70e-9
+  echo edge $lag 30e-9
+  echo edge $lag 70e-9
 
   * charge of each cycle, window centred on its REF edge
   let cycle = 10
@@ -39,9 +37,10 @@ foreach lag 3e-10 -3e-10
     let edge = from + 1n
     unlet q
     meas tran q integ vsense#branch from=$&from to=$&to
-    echo cycle $&case $&edge $&q
+    echo cycle $lag $&edge $&q
     let cycle = cycle + 1
   end
+  destroy all
 end
 .endc
 .end

@@ -68,3 +68,21 @@ Penalty weights of the search
 
 Pump load changed under the search
    The pump switches changed twice while the drivers were being sized, so one search ran on a stale load. The search now copies the pump netlist once per run and records its hash.
+
+Buffer speed
+------------
+
+Slow recovery of DUM
+   With the pump held in the high range DUM takes a 100 uA step. The first buffer swung DUM by -57 and +80 mV and needed 43 to 65 ns at tt (up to 91 ns at ss_cold) to come back within 1 mV, because its current mirror sat on the long 400 um2 bottom sources, whose gate load made a pole near 10 MHz with a zero near 20 MHz. While DUM moves, the input pairs (about 1.1 pF between INP and INN) pass charge into OUT, which the charge and settle benches read as pump charge. The mirror moved to the short PMOS top sources, the PMOS pair was halved, the Miller capacitors went from 3.5 to 2.4 pF, and more current went to the output stage. Recovery is now 25 to 39 ns with -37 and +41 mV at tt, the coupling 0.7 pF at tt, and range_settle went from 21 to 15 ns at tt.
+
+Miller capacitors cut alone
+   Cutting the Miller capacitors from 3.5 to 1.5 pF raised the unity gain only from 20 to 22 MHz and dropped the phase margin to 56 degrees, because of the mirror doublet near 10 MHz. The mirror had to move first.
+
+Top mirror too long
+   The top mirror at 30/2 um put its pole near 30 MHz (43 degrees at a 31 MHz crossover). It is 1.5 um long.
+
+Cascodes squeezed by wider output devices
+   Wider output devices pushed the cascodes into triode at ff_hot (63.5 dB, 4.3 mV of error while sinking), and the offset reached 0.43 mV at ss_cold. Wider bottom sources and NMOS cascodes restored the headroom (0.37 mV).
+
+Single-stage buffer
+   A single folded-cascode stage has a closed-loop output conductance of about its gm (1 mS), so the 100 uA of a held pump would leave about 100 mV between DUM and OUT. The buffer keeps two stages.
