@@ -85,7 +85,7 @@ The plan was reviewed before design work began, by reviewers who had only the sp
    * - V1
      - The planned 60 ps from the reset net to the last switch gate is out of reach. An FO4 inverter takes 61 ps at tt, and three stages follow the reset net. The planned 50 to 70 ps overlap left runt pulses at the switch gates, so the dummy switches never turned off and the function bench read 103%.
      - high
-     - The search holds the delay to 140 ps, the overlap at the PFD outputs to 80 to 100 ps at tt (about 1.55 times that at ss_cold, inside the 150 ps row), and every switch gate and PFD output to within 60 mV of its rail. The skew and on-time limits stay at 1 ps.
+     - The search holds the delay to 140 ps and the overlap at the PFD outputs to 90 to 110 ps at tt, and every switch gate and PFD output to within 20 mV of its rail at zero error, which leaves margin for the narrower late pulse under a phase error. The skew and on-time limits stay at 1 ps. The slow corner, about 1.55 times slower, then lands near the 150 ps of the reset_width row, which the corner work must close.
      - the recorded sizing run, reset_width, function rows
    * - V2
      - The pump switches first met the 50 mV drop budget at 40 um (PMOS) and 24 um (NMOS), which loaded the drivers heavily and put about 466 fF on src_p and src_n together in the high range, against the 120 fF budget.

@@ -60,6 +60,15 @@ Runt pulses at the switch gates
 One-stage drivers break before they make
    A transmission gate followed by one inverter broke early on one edge of each pair, whatever the widths. The chains have two stages or more.
 
+Late pulse narrows under a phase error
+   The first feasible search held the swing shortfall to 60 mV at zero error and ended at the edge of every limit, as an area minimum will. With 50 to 100 ps of FB lag the DN pulse at the PFD output narrowed from 101.6 to about 91 ps, DN_N bottomed at 94 mV and GN_DUM at 58 mV, so the down current of the short pulse was partial. The charge slope near zero error was about twice Icp (error_ratio_high 7.1 at tt). The search now holds the shortfall to 20 mV and the overlap to 90 to 110 ps.
+
+Transmission gate on a shared first stage
+   With the transmission gate after a shared small inverter, the last stage loaded the first one at a fanout near 4, and pulses of about 90 ps vanished before the switch gates. The transmission gate now comes first, then a small inverter, then the last stage.
+
+Output NAND loaded by its own pull-ups
+   The drains of three wide PMOS in the output NAND3 loaded UP_N, which then fell only to 0.14 to 0.19 V. The PMOS driven by the reset is its own group and the other two are 4 to 8 um wide.
+
 Crossings gamed by a half-swing gate
    One search found a GN_DUM that peaked at 0.567 V, so the dummy switch never turned off and the make-before-break figure looked good for the wrong reason. The swing-shortfall limit closes that hole.
 
@@ -83,6 +92,9 @@ Top mirror too long
 
 Cascodes squeezed by wider output devices
    Wider output devices pushed the cascodes into triode at ff_hot (63.5 dB, 4.3 mV of error while sinking), and the offset reached 0.43 mV at ss_cold. Wider bottom sources and NMOS cascodes restored the headroom (0.37 mV).
+
+Buffer stuck after enable
+   The faster buffer tracked OUT when the operating point was computed enabled, but in the function bench, where EN rises at 10 ns, DUM settled at about 0.265 V while OUT sat at 0.40 to 0.55 V. Each in-phase cycle then lost about 24 fC through the source nodes, and the function bench read 257%.
 
 Single-stage buffer
    A single folded-cascode stage has a closed-loop output conductance of about its gm (1 mS), so the 100 uA of a held pump would leave about 100 mV between DUM and OUT. The buffer keeps two stages.

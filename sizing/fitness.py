@@ -2,21 +2,21 @@ import math
 
 # limits at tt, in ps and mV
 LIMITS = {
-    "delay_ps": 60.0,
+    "delay_ps": 140.0,
     "skew_ps": 1.0,
     "on_difference_ps": 1.0,
     "excursion_mv": 100.0,
-    "swing_shortfall_mv": 120.0,
+    "swing_shortfall_mv": 20.0,
 }
-OVERLAP_PS = (50.0, 70.0)
+OVERLAP_PS = (90.0, 110.0)
 
 
 def excess(figures):
     """Summed distance outside every limit, each over the limit's own scale.
 
-    Scaled terms keep the 60 ps delay, which a few tens of ps can miss, from
+    Scaled terms keep the 140 ps delay, which a few tens of ps can miss, from
     swamping the 1 ps skew and on-time limits that set the phase offset. The
-    overlap is scaled by half its window, since it must land within 10 ps of 60 ps.
+    overlap is scaled by half its window, since it must land within 10 ps of 100 ps.
     """
     total = 0.0
     for name, limit in LIMITS.items():

@@ -7,56 +7,65 @@ NETLISTS = {
     "chasp_drv": ROOT / "netlist" / "chasp_drv.sp",
 }
 GATE_LENGTH = 0.13
-KIT_MINIMUM = 0.15
-MAXIMUM = 10.0
 DIFFUSION = 0.3
 
-# name, netlist, instances, lower bound (um)
-# the up-only and down-only paths keep 2 um nmos and 4 um pmos for random timing
+# name, netlist, instances, lower and upper bound (um)
+# the up-only and down-only paths keep 2 um nmos and 4 um pmos for random timing.
+# the box is centred on a hand sizing that met every limit at tt, and the last
+# driver stages and the reset path may go past 10 um to keep full swing.
 GROUPS = [
-    ("input_n", "chasp_pfd", ["xin_ref_n", "xin_fb_n"], 2.0),
-    ("input_p", "chasp_pfd", ["xin_ref_p", "xin_fb_p"], 4.0),
-    ("edge_n", "chasp_pfd", ["xa_up_n1", "xa_up_n2", "xa_dn_n1", "xa_dn_n2"], 2.0),
-    ("edge_p", "chasp_pfd", ["xa_up_p1", "xa_up_p2", "xa_dn_p1", "xa_dn_p2"], 4.0),
+    ("input_n", "chasp_pfd", ["xin_ref_n", "xin_fb_n"], 2.0, 5.0),
+    ("input_p", "chasp_pfd", ["xin_ref_p", "xin_fb_p"], 4.0, 10.0),
+    ("edge_n", "chasp_pfd", ["xa_up_n1", "xa_up_n2", "xa_dn_n1", "xa_dn_n2"], 2.0, 6.0),
+    ("edge_p", "chasp_pfd", ["xa_up_p1", "xa_up_p2", "xa_dn_p1", "xa_dn_p2"], 4.0, 12.0),
     ("latch_n", "chasp_pfd", ["xb_up_n1", "xb_up_n2", "xc_up_n1", "xc_up_n2",
-                              "xb_dn_n1", "xb_dn_n2", "xc_dn_n1", "xc_dn_n2"], KIT_MINIMUM),
+                              "xb_dn_n1", "xb_dn_n2", "xc_dn_n1", "xc_dn_n2"], 1.0, 4.0),
     ("latch_p", "chasp_pfd", ["xb_up_p1", "xb_up_p2", "xc_up_p1", "xc_up_p2",
-                              "xb_dn_p1", "xb_dn_p2", "xc_dn_p1", "xc_dn_p2"], KIT_MINIMUM),
-    ("output_n", "chasp_pfd", ["xu_n1", "xu_n2", "xu_n3", "xd_n1", "xd_n2", "xd_n3"], 2.0),
-    ("output_p", "chasp_pfd", ["xu_p1", "xu_p2", "xu_p3", "xd_p1", "xd_p2", "xd_p3"], 4.0),
-    ("reset_n", "chasp_pfd", ["xr_n1", "xr_n2", "xr_n3", "xr_n4"], KIT_MINIMUM),
-    ("reset_p", "chasp_pfd", ["xr_p1", "xr_p2", "xr_p3", "xr_p4"], KIT_MINIMUM),
-    ("delay_n", "chasp_pfd", ["xdl1_n"], KIT_MINIMUM),
-    ("delay_p", "chasp_pfd", ["xdl1_p"], KIT_MINIMUM),
-    ("rst_n", "chasp_pfd", ["xdl2_n"], KIT_MINIMUM),
-    ("rst_p", "chasp_pfd", ["xdl2_p"], KIT_MINIMUM),
-    ("up_in_n", "chasp_drv", ["xup_in_n"], 2.0),
-    ("up_in_p", "chasp_drv", ["xup_in_p"], 4.0),
-    ("up_tg_n", "chasp_drv", ["xup_tg_n"], 2.0),
-    ("up_tg_p", "chasp_drv", ["xup_tg_p"], 4.0),
-    ("gp_n", "chasp_drv", ["xgp_out_n", "xgp_dum_n"], 2.0),
-    ("gp_p", "chasp_drv", ["xgp_out_p", "xgp_dum_p"], 4.0),
-    ("dn_in_n", "chasp_drv", ["xdn_in_n"], 2.0),
-    ("dn_in_p", "chasp_drv", ["xdn_in_p"], 4.0),
-    ("dn_tg_n", "chasp_drv", ["xdn_tg_n"], 2.0),
-    ("dn_tg_p", "chasp_drv", ["xdn_tg_p"], 4.0),
-    ("gn_n", "chasp_drv", ["xgn_out_n", "xgn_dum_n"], 2.0),
-    ("gn_p", "chasp_drv", ["xgn_out_p", "xgn_dum_p"], 4.0),
+                              "xb_dn_p1", "xb_dn_p2", "xc_dn_p1", "xc_dn_p2"], 1.0, 4.0),
+    ("output_n", "chasp_pfd", ["xu_n1", "xu_n2", "xu_n3", "xd_n1", "xd_n2", "xd_n3"], 8.0, 16.0),
+    ("output_p", "chasp_pfd", ["xu_p1", "xu_p2", "xd_p1", "xd_p2"], 4.0, 8.0),
+    ("release_p", "chasp_pfd", ["xu_p3", "xd_p3"], 8.0, 20.0),
+    ("reset_n", "chasp_pfd", ["xr_n1", "xr_n2", "xr_n3", "xr_n4"], 8.0, 20.0),
+    ("reset_p", "chasp_pfd", ["xr_p1", "xr_p2", "xr_p3", "xr_p4"], 0.5, 3.0),
+    ("delay_n", "chasp_pfd", ["xdl1_n"], 3.0, 8.0),
+    ("delay_p", "chasp_pfd", ["xdl1_p"], 6.0, 14.0),
+    ("rst_n", "chasp_pfd", ["xdl2_n"], 8.0, 20.0),
+    ("rst_p", "chasp_pfd", ["xdl2_p"], 3.0, 8.0),
+    ("up_in_n", "chasp_drv", ["xup_in_n"], 2.0, 4.0),
+    ("up_in_p", "chasp_drv", ["xup_in_p"], 4.0, 8.0),
+    ("up_mid_n", "chasp_drv", ["xup_mid_n"], 2.0, 5.0),
+    ("up_mid_p", "chasp_drv", ["xup_mid_p"], 4.0, 10.0),
+    ("up_tg_n", "chasp_drv", ["xup_tg_n"], 2.0, 4.0),
+    ("up_tg_p", "chasp_drv", ["xup_tg_p"], 4.0, 8.0),
+    ("up_pre_n", "chasp_drv", ["xup_pre_n"], 2.0, 5.0),
+    ("up_pre_p", "chasp_drv", ["xup_pre_p"], 4.0, 10.0),
+    ("gp_n", "chasp_drv", ["xgp_out_n", "xgp_dum_n"], 6.0, 16.0),
+    ("gp_p", "chasp_drv", ["xgp_out_p", "xgp_dum_p"], 4.0, 10.0),
+    ("dn_in_n", "chasp_drv", ["xdn_in_n"], 2.0, 5.0),
+    ("dn_in_p", "chasp_drv", ["xdn_in_p"], 4.0, 12.0),
+    ("dn_mid_n", "chasp_drv", ["xdn_mid_n"], 2.0, 6.0),
+    ("dn_mid_p", "chasp_drv", ["xdn_mid_p"], 4.0, 12.0),
+    ("dn_tg_n", "chasp_drv", ["xdn_tg_n"], 2.0, 4.0),
+    ("dn_tg_p", "chasp_drv", ["xdn_tg_p"], 4.0, 8.0),
+    ("dn_pre_n", "chasp_drv", ["xdn_pre_n"], 2.0, 5.0),
+    ("dn_pre_p", "chasp_drv", ["xdn_pre_p"], 4.0, 10.0),
+    ("gn_n", "chasp_drv", ["xgn_out_n", "xgn_dum_n"], 2.0, 8.0),
+    ("gn_p", "chasp_drv", ["xgn_out_p", "xgn_dum_p"], 8.0, 18.0),
 ]
 
 NAMES = [group[0] for group in GROUPS]
 LOWER = [group[3] for group in GROUPS]
-UPPER = [MAXIMUM] * len(GROUPS)
+UPPER = [group[4] for group in GROUPS]
 
 
 def instance_widths(widths):
     if len(widths) != len(GROUPS):
         raise ValueError(f"expected {len(GROUPS)} widths, got {len(widths)}")
     table = {}
-    for (name, _, instances, lower), width in zip(GROUPS, widths):
+    for (name, _, instances, lower, upper), width in zip(GROUPS, widths):
         width = float(width)
-        if not lower - 1e-9 <= width <= MAXIMUM + 1e-9:
-            raise ValueError(f"{name} width {width} outside {lower} to {MAXIMUM} um")
+        if not lower - 1e-9 <= width <= upper + 1e-9:
+            raise ValueError(f"{name} width {width} outside {lower} to {upper} um")
         for instance in instances:
             table[instance] = width
     return table
@@ -64,7 +73,7 @@ def instance_widths(widths):
 
 def gate_area(widths):
     total = 0.0
-    for (_, _, instances, _), width in zip(GROUPS, widths):
+    for (_, _, instances, *_), width in zip(GROUPS, widths):
         total += len(instances) * float(width) * GATE_LENGTH
     return total
 
@@ -120,7 +129,7 @@ def read_widths(netlists=None):
                 if match:
                     found[fields[0].lower()] = float(match.group(1))
     widths = []
-    for name, _, instances, _ in GROUPS:
+    for name, _, instances, *_ in GROUPS:
         values = {found[instance] for instance in instances}
         if len(values) != 1:
             raise ValueError(f"group {name} has unequal widths {sorted(values)}")

@@ -89,8 +89,10 @@ def figures(time, waves, vdd, start):
     srcn = waves["srcn"][window]
     excursion = max(srcp.max() - waves["srcp"][first], waves["srcn"][first] - srcn.min())
 
-    # a gate that stops short of its rail leaves its switch half on
+    # a runt at the pfd outputs or a switch gate leaves a switch half on
     shortfall = max(
+        waves["up_n"][window].min(),
+        waves["dn_n"][window].min(),
         waves["gp_out"][window].min(),
         vdd - waves["gp_dum"][window].max(),
         vdd - waves["gn_out"][window].max(),

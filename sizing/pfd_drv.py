@@ -4,6 +4,7 @@ import json
 import multiprocessing
 import shlex
 import sys
+import tempfile
 import time
 from pathlib import Path
 
@@ -13,7 +14,7 @@ from .spice import CORNERS, EvaluationError, run_deck, version
 from .swarm import Swarm
 
 PUMP = groups.ROOT / "netlist" / "chasp_pump.sp"
-RUN_ROOT = Path("/tmp/chasp_pfd")
+RUN_ROOT = Path(tempfile.gettempdir()) / "chasp_sizing"
 
 
 def simulate(widths, folder, corner="tt", step=1e-12, pump=PUMP):

@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import shutil
@@ -13,8 +14,13 @@ from sizing.spice import EvaluationError  # noqa: E402
 
 PS = 1e-12
 CASES = os.path.join(os.path.dirname(__file__), "cases")
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None or not os.environ.get("PDK_ROOT"),
-                                   reason="ngspice and PDK_ROOT are needed")
+RESULT = os.path.join(os.path.dirname(__file__), "..", "runs", "sizing", "result.json")
+
+
+def require_ngspice():
+    # a check that cannot run must fail, never skip
+    if shutil.which("ngspice") is None or not os.environ.get("PDK_ROOT"):
+        pytest.fail("ngspice and PDK_ROOT are needed")
 
 
 # inverter against an exhaustive grid
@@ -54,6 +60,7 @@ def inverter_deck():
 
 @pytest.fixture(scope="module")
 def inverter_delays(tmp_path_factory):
+    require_ngspice()
     text, vectors = inverter_deck()
     folder = tmp_path_factory.mktemp("inverter_swarm")
     time, waves = spice.run_deck(folder, text, {"waves.txt": vectors})["waves.txt"]
@@ -75,7 +82,6 @@ def snap_to_grid(x):
     return np.array([GRID_N[i], GRID_P[j]])
 
 
-@needs_ngspice
 def test_inverter_swarm_finds_grid_optimum(inverter_delays):
     length = groups.GATE_LENGTH
     largest = (GRID_N[-1] + GRID_P[-1]) * length
@@ -124,22 +130,28 @@ def test_infeasible_pair_smaller_excess_wins():
 
 
 def test_excess_counts_every_limit_and_both_overlap_sides():
-    good = {"delay_ps": 55.0, "skew_ps": 0.5, "on_difference_ps": 0.2, "overlap_ps": 60.0, "excursion_mv": 40.0,
-            "swing_shortfall_mv": 30.0}
+    good = {"delay_ps": 130.0, "skew_ps": 0.5, "on_difference_ps": 0.2, "overlap_ps": 100.0, "excursion_mv": 40.0,
+            "swing_shortfall_mv": 10.0}
     assert fitness.excess(good) == 0.0
-    assert fitness.excess({**good, "delay_ps": 90.0}) == pytest.approx(0.5)
+    assert fitness.excess({**good, "delay_ps": 210.0}) == pytest.approx(0.5)
     assert fitness.excess({**good, "skew_ps": 3.0}) == pytest.approx(2.0)
     assert fitness.excess({**good, "on_difference_ps": 1.5}) == pytest.approx(0.5)
     assert fitness.excess({**good, "excursion_mv": 150.0}) == pytest.approx(0.5)
-    assert fitness.excess({**good, "swing_shortfall_mv": 180.0}) == pytest.approx(0.5)
-    assert fitness.excess({**good, "overlap_ps": 45.0}) == pytest.approx(0.5)
-    assert fitness.excess({**good, "overlap_ps": 84.0}) == pytest.approx(1.4)
-    both = {**good, "delay_ps": 90.0, "skew_ps": 3.0}
+    assert fitness.excess({**good, "swing_shortfall_mv": 30.0}) == pytest.approx(0.5)
+    assert fitness.excess({**good, "overlap_ps": 85.0}) == pytest.approx(0.5)
+    assert fitness.excess({**good, "overlap_ps": 124.0}) == pytest.approx(1.4)
+    both = {**good, "delay_ps": 210.0, "skew_ps": 3.0}
     assert fitness.excess(both) == pytest.approx(2.5)
     with pytest.raises(ValueError):
         fitness.excess({**good, "skew_ps": math.nan})
     with pytest.raises(KeyError):
         fitness.excess({key: value for key, value in good.items() if key != "delay_ps"})
+
+
+def test_limits_as_revised():
+    assert fitness.LIMITS == {"delay_ps": 140.0, "skew_ps": 1.0, "on_difference_ps": 1.0,
+                              "excursion_mv": 100.0, "swing_shortfall_mv": 20.0}
+    assert fitness.OVERLAP_PS == (90.0, 110.0)
 
 
 # garbled or missing ngspice results
@@ -166,15 +178,15 @@ def test_wrong_vector_count_raises(tmp_path):
         measure.read_wrdata(path, ["a"])
 
 
-@needs_ngspice
 def test_ngspice_error_raises(tmp_path):
+    require_ngspice()
     text = "* broken\nv1 a 0 1\nxq a b nokit_device\n.control\nrun\n.endc\n.end\n"
     with pytest.raises(EvaluationError):
         spice.run_deck(tmp_path, text, {"waves.txt": ["a"]})
 
 
-@needs_ngspice
 def test_deck_without_output_raises(tmp_path):
+    require_ngspice()
     text = "* silent\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end\n"
     with pytest.raises(EvaluationError):
         spice.run_deck(tmp_path, text, {"waves.txt": ["a"]})
@@ -300,6 +312,21 @@ def test_cycle_runt_gate_shows_shortfall():
     assert result["swing_shortfall_mv"] == pytest.approx(500.0, abs=1.0)
 
 
+def test_cycle_runt_at_pfd_output_shows_shortfall():
+    time, waves, start = cycle()
+    waves["dn_n"] = np.maximum(waves["dn_n"], 0.3)
+    result = measure.figures(time, waves, 1.2, start)
+    assert result["swing_shortfall_mv"] == pytest.approx(300.0, abs=1.0)
+
+
+def test_cycle_shortfall_takes_worse_runt_in_either_order():
+    time, waves, start = cycle()
+    first = dict(waves, up_n=np.maximum(waves["up_n"], 0.2), gn_dum=np.maximum(waves["gn_dum"], 0.5))
+    second = dict(waves, up_n=np.maximum(waves["up_n"], 0.5), gn_dum=np.maximum(waves["gn_dum"], 0.2))
+    assert measure.figures(time, first, 1.2, start)["swing_shortfall_mv"] == pytest.approx(500.0, abs=1.0)
+    assert measure.figures(time, second, 1.2, start)["swing_shortfall_mv"] == pytest.approx(500.0, abs=1.0)
+
+
 def test_cycle_missing_gate_edge_raises():
     time, waves, start = cycle()
     waves["gn_out"] = np.zeros_like(time)
@@ -321,9 +348,24 @@ def test_rewrite_sets_width_and_junctions():
 def test_widths_outside_bounds_rejected():
     widths = list(groups.LOWER)
     groups.instance_widths(widths)
-    widths[groups.NAMES.index("output_n")] = 1.0
+    groups.instance_widths(list(groups.UPPER))
+    index = groups.NAMES.index("output_n")
+    for width in (groups.LOWER[index] - 0.5, groups.UPPER[index] + 0.5):
+        widths[index] = width
+        with pytest.raises(ValueError):
+            groups.instance_widths(widths)
     with pytest.raises(ValueError):
-        groups.instance_widths(widths)
+        groups.instance_widths(list(groups.LOWER)[:-1])
+
+
+def test_box_keeps_floor_on_up_and_down_paths():
+    shared = ("latch", "reset", "delay", "rst")
+    for name, _, _, lower, upper in groups.GROUPS:
+        assert upper > lower
+        if name.startswith(shared):
+            continue
+        floor = 2.0 if name.endswith("_n") else 4.0
+        assert lower >= floor, name
 
 
 def test_apply_round_trip(tmp_path):
@@ -341,3 +383,11 @@ def test_apply_round_trip(tmp_path):
 def test_deck_uses_stated_corner():
     text = deck.build("ss_cold", "pump.sp")
     assert "mos_ss" in text and "res_wcs" in text and ".temp -40" in text and "vdd vdd 0 1.08" in text
+
+
+def test_netlists_carry_recorded_widths():
+    with open(RESULT) as handle:
+        result = json.load(handle)
+    recorded = [result["widths_um"][name] for name in groups.NAMES]
+    assert groups.read_widths() == pytest.approx(recorded, abs=1e-4)
+    assert result["limits"] == {**fitness.LIMITS, "overlap_ps": list(fitness.OVERLAP_PS)}
