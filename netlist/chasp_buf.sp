@@ -23,6 +23,15 @@ xcascn casc_n casc_n VSS VSS sg13_lv_nmos w=1.5u l=4u as=0.51p ad=0.51p ps=3.68u
 xcascp_leg casc_p bias_n VSS VSS sg13_lv_nmos w=2.5u l=2u as=0.85p ad=0.85p ps=5.68u pd=5.68u $ 5 uA
 xcascp casc_p casc_p VDD VDD sg13_lv_pmos w=1.5u l=2u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ narrow diode keeps the top mirror out of triode
 
+* start-up aid
+* The bottom-source gates carry several pF, which their 2.5 uA diode alone needs about 1 us to charge,
+* and the input pairs starve both folded branches until then. The aid charges the gates while the
+* copy of the diode sinks less than the 1.25 uA leg, so it turns off near the final bias.
+xstart_leg start IBUF VDD VDD sg13_lv_pmos w=0.94u l=2u as=0.32p ad=0.32p ps=2.62u pd=2.62u $ 1.25 uA, half the diode current
+xstart_sense start bias_fold VSS VSS sg13_lv_nmos w=5u l=10u as=1.7p ad=1.7p ps=10.7u pd=10.7u $ copy of the diode, same L so the trip point tracks it over the corners
+xstart_off start en_n VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ aid off while disabled
+xstart_fold VDD start bias_fold VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ weak enough for the sense to stop it near the final bias
+
 * class-AB bias, replicas of the output and floating devices
 xabn_leg ab_n IBUF VDD VDD sg13_lv_pmos w=3.75u l=2u as=1.28p ad=1.28p ps=8.18u pd=8.18u $ 5 uA
 xabn_float ab_n ab_n rep_n VSS sg13_lv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.7u pd=10.7u $ replica of the floating nmos at half its current
