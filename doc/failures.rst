@@ -94,7 +94,7 @@ Cascodes squeezed by wider output devices
    Wider output devices pushed the cascodes into triode at ff_hot (63.5 dB, 4.3 mV of error while sinking), and the offset reached 0.43 mV at ss_cold. Wider bottom sources and NMOS cascodes restored the headroom (0.37 mV).
 
 Buffer stuck after enable
-   The faster buffer tracked OUT when the operating point was computed enabled, but in the function bench, where EN rises at 10 ns, DUM settled at about 0.265 V while OUT sat at 0.40 to 0.55 V. Each in-phase cycle then lost about 24 fC through the source nodes, and the function bench read 257%.
+   The faster buffer tracked OUT when the operating point was computed enabled, but in the function bench, where EN rises at 10 ns, DUM settled at about 0.265 V while OUT sat at 0.40 to 0.55 V. Each in-phase cycle then lost about 24 fC through the source nodes, and the function bench read 257%. The gates of the bottom current sources (500 um2 each, for offset) hang on a bias node that only a 2.5 uA diode leg charges, so the bias took about 1 us to come up, and until then the PMOS pair starved both folded branches. A start-up aid of four devices now charges that node until a copy of its diode, at the same L, shows it near its final value. It draws nothing once started or while disabled, and DUM is within 1 mV of OUT 150 ns after EN at tt, ss_cold and ff_hot. The function bench went from 257% to 38.7%.
 
 Single-stage buffer
    A single folded-cascode stage has a closed-loop output conductance of about its gm (1 mS), so the 100 uA of a held pump would leave about 100 mV between DUM and OUT. The buffer keeps two stages.
