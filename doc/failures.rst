@@ -98,3 +98,27 @@ Buffer stuck after enable
 
 Single-stage buffer
    A single folded-cascode stage has a closed-loop output conductance of about its gm (1 mS), so the 100 uA of a held pump would leave about 100 mV between DUM and OUT. The buffer keeps two stages.
+
+Attempts at missed rows
+-----------------------
+
+Each attempt names the change and the figure that `signoff sim signoff/chasp.toml BENCH --corner tt` gave afterwards, on the schematic.
+
+function_tt (at most 20%)
+   1. First drivers from a search that never became feasible, first buffer: 110% (runt pulses at the switch gates, GN_DUM never below mid-rail in a short DN pulse).
+   2. First feasible search on the revised limits (60 mV swing), buffer with the start-up aid: 38.7%.
+   3. Search with the 20 mV swing limit and a 90 to 110 ps overlap: 20.2% (lagging block 209 fC, leading block -240 fC against 200 fC). Per cycle the in-phase charge is -0.56 fC, and the excess grows through each block with the lag of DUM behind OUT as the filter moves, to about -4 fC per cycle at 10 mV in the leading block. The next step is a buffer that follows OUT more closely in that case, or a margin on the late pulse under a phase error in the search.
+
+charge_high and charge_low (at most 1.0)
+   1. First drivers: 21.6 and 11.7 (Icp 130 uA high), from the runt pulses above.
+   2. First feasible search: 7.09 and 6.42 (Icp 113 uA).
+   3. Revised search: 5.38 and 3.84 (Icp 110 uA). The charge slope near zero error is still above Icp, because the late pulse narrows by about 10 ps under a phase error.
+
+power (at most 1.0 mW)
+   1. First drivers: 1.03 mW, then 1.27 mW with the infeasible search, of which the PFD alone drew 354 uA.
+   2. First feasible search: 1.55 mW, the PFD drawing 690 uA and the drivers 226 uA.
+   3. Revised search: 1.51 mW. The mirror bank (137 uA including the pump legs) and the buffer (234 uA) take about 0.45 mW, so the PFD and drivers must come down to about 0.45 mW, which the full-swing pulses at 61 ps per FO4 stage do not yet allow.
+
+offset_mc (at most 6 ps)
+   1. First drivers: 21.9 ps worst of 60.
+   2. Revised search and the faster buffer: 9.46 ps worst of 60, 11 samples above 6 ps.

@@ -35,7 +35,27 @@ The top cell is `.subckt chasp REF FB IREF RANGE EN OUT VDD VSS` in netlist/chas
 
 ## Results at tt
 
-RESULTS_TABLE
+Every figure below comes from the schematic (transistors with junction areas and estimated wire loads), from `signoff sim signoff/chasp.toml BENCH --corner tt` on the netlists of this landing, at 1.2 V and 27 C. The sampled rows ran 20 fixed-seed mismatch samples at tt. Rows still open stand in signoff/pending with their reasons.
+
+| Row | Limit | At tt | Bench | State |
+|---|---|---|---|---|
+| mismatch_high | at most 4% | 0.58% | currents | met |
+| mismatch_low | at most 4% | 0.62% | currents | met |
+| mismatch_high_mc | at most 4% | 1.42% (worst of 20) | currents | met |
+| mismatch_low_mc | at most 4% | 1.68% (worst of 20) | currents | met |
+| range_high | at most 10% | 0.54% | currents | met |
+| range_low | at most 10% | 0.57% | currents | met |
+| charge_high | at most 1.0 | 5.38 | charge | open |
+| charge_low | at most 1.0 | 3.84 | charge | open |
+| offset | at most 6 ps | 3.15 ps (2.23 to 3.15 over 0.4 to 0.7 V) | offset | met at tt |
+| offset_mc | at most 6 ps | 9.46 ps (worst of 60) | offset | open |
+| reset_width | at most 150 ps | 106 ps at -40 C, 112 ps at 105 C | reset | met at tt |
+| range_settle | at most 20 ns | 15 ns | settle | met |
+| buffer_pm | at least 55 deg | 83.5 deg (worst over 0.4 to 0.7 V) | buffer | met |
+| power | at most 1.0 mW | 1.51 mW | power | open |
+| function_tt | at most 20% | 20.2% | function | open |
+
+At ss_cold and ff_hot the same benches give mismatch of at most 0.65%, range errors of at most 3.3%, a settling time of 17 ns and at least 77 degrees of buffer margin. The offset reaches 7.6 ps at ss_cold (0.7 V) and the reset overlap 170 ps there, so both rows stay open until the corners are closed.
 
 ## Use
 
