@@ -102,7 +102,7 @@ Single-stage buffer
 Attempts at missed rows
 -----------------------
 
-Each attempt names the change and the figure that `signoff sim signoff/chasp.toml BENCH --corner tt` gave afterwards, on the schematic.
+Each attempt names the change and the figure at tt on the schematic afterwards, from `signoff sim signoff/chasp.toml BENCH --corner tt` or, for the first attempts at function_tt and offset_mc, from the clean run that the fault check of the sign-off made.
 
 function_tt (at most 20%)
    1. First drivers from a search that never became feasible, first buffer: 110% (runt pulses at the switch gates, GN_DUM never below mid-rail in a short DN pulse).
