@@ -55,7 +55,7 @@ Every figure below comes from the schematic (transistors with junction areas and
 | power | at most 1.0 mW | 1.51 mW | power | open |
 | function_tt | at most 20% | 20.2% | function | open |
 
-At ss_cold and ff_hot the same benches give mismatch of at most 0.65%, range errors of at most 3.3%, a settling time of 17 ns and at least 77 degrees of buffer margin. The offset reaches 7.6 ps at ss_cold (0.7 V) and the reset overlap 170 ps there, so both rows stay open until the corners are closed.
+The whole sign-off run of this landing (`make test` in a clean clone, 20 minutes on 8 cores, schematic) ends SIGNOFF OPEN. Over tt, ss_cold and ff_hot it gives mismatch of at most 0.65%, range errors of at most 3.3%, a settling time of at most 17 ns and at least 77.0 degrees of buffer margin, all met. The offset reaches 7.6 ps at ss_cold (0.7 V), the reset overlap 170 ps at ss_cold, the function figure 19.6 to 32.8% and the charge ratio up to 7.05 (high range, ff_hot), so those rows stay open. The planted cascode fault is caught.
 
 ## Use
 
