@@ -107,7 +107,8 @@ Each attempt names the change and the figure at tt on the schematic afterwards, 
 function_tt (at most 20%)
    1. First drivers from a search that never became feasible, first buffer: 110% (runt pulses at the switch gates, GN_DUM never below mid-rail in a short DN pulse).
    2. First feasible search on the revised limits (60 mV swing), buffer with the start-up aid: 38.7%.
-   3. Search with the 20 mV swing limit and a 90 to 110 ps overlap: 20.2% (lagging block 209 fC, leading block -240 fC against 200 fC). Per cycle the in-phase charge is -0.56 fC, and the excess grows through each block with the lag of DUM behind OUT as the filter moves, to about -4 fC per cycle at 10 mV in the leading block. The next step is a buffer that follows OUT more closely in that case, or a margin on the late pulse under a phase error in the search.
+   3. Search with the 20 mV swing limit and a 90 to 110 ps overlap: 20.2% (lagging block 209 fC, leading block -240 fC against 200 fC). Per cycle the in-phase charge is -0.56 fC, and the excess grows through each block with the lag of DUM behind OUT as the filter moves, to about -4 fC per cycle at 10 mV in the leading block. 
+   4. DUM decap raised from 2 to 4 pF: 19.5% (a 1 pF decap gave 20.8%). The buffer's worst phase margin at ff_hot falls from 77 to 71 degrees. The remaining margin is small; a buffer that follows OUT more closely, or a margin on the late pulse under a phase error in the search, is the next step.
 
 charge_high and charge_low (at most 1.0)
    1. First drivers: 21.6 and 11.7 (Icp 130 uA high), from the runt pulses above.

@@ -10,7 +10,7 @@ xsn_out SRC_N GN_OUT OUT VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=
 xsn_dum SRC_N GN_DUM DUM VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ same as the out switch
 
 * dummy-node decap
-xc_dum DUM VSS cap_cmim w=36.5u l=36.5u $ about 2 pF, holds dum through each pulse
+xc_dum DUM VSS cap_cmim w=51.6u l=51.6u $ about 4 pF, so dum moves less per pulse and the charge that its lag couples into OUT stays small
 
 * wire-load estimates
 cw_srcp SRC_P VSS 8f $ wire-load estimate, switch to leg drains
