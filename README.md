@@ -35,27 +35,27 @@ The top cell is `.subckt chasp REF FB IREF RANGE EN OUT VDD VSS` in netlist/chas
 
 ## Results at tt
 
-Every figure below comes from the schematic (transistors with junction areas and estimated wire loads), from `signoff sim signoff/chasp.toml BENCH --corner tt` on the netlists of this landing, at 1.2 V and 27 C. The sampled rows ran 20 fixed-seed mismatch samples at tt. Rows still open stand in signoff/pending with their reasons.
+Every figure below comes from the schematic (transistors with junction areas and estimated wire loads) in the whole sign-off run of this landing, `make test` in a clean clone (SIGNOFF OPEN, about 32 minutes on 8 cores), at tt (1.2 V, 27 C). The sampled rows ran 20 fixed-seed mismatch samples at tt. Rows still open stand in signoff/pending with their reasons.
 
 | Row | Limit | At tt | Bench | State |
 |---|---|---|---|---|
-| mismatch_high | at most 4% | 0.58% | currents | met |
-| mismatch_low | at most 4% | 0.62% | currents | met |
+| mismatch_high | at most 4% | 0.60% | currents | met |
+| mismatch_low | at most 4% | 0.63% | currents | met |
 | mismatch_high_mc | at most 4% | 1.42% (worst of 20) | currents | met |
 | mismatch_low_mc | at most 4% | 1.71% (worst of 20) | currents | met |
-| range_high | at most 10% | 0.54% | currents | met |
+| range_high | at most 10% | 0.55% | currents | met |
 | range_low | at most 10% | 0.57% | currents | met |
-| charge_high | at most 1.0 | 5.20 | charge | open |
-| charge_low | at most 1.0 | 3.53 | charge | open |
-| offset | at most 6 ps | 3.17 ps at 0.55 V | offset | met at tt |
+| charge_high | at most 1.0 | 5.34 | charge | open |
+| charge_low | at most 1.0 | 3.82 | charge | open |
+| offset | at most 6 ps | 3.22 ps (2.23 to 3.22 over 0.4 to 0.7 V) | offset | met at tt |
 | offset_mc | at most 6 ps | 9.56 ps (worst of 60) | offset | open |
 | reset_width | at most 150 ps | 106 ps at -40 C, 112 ps at 105 C | reset | met at tt |
-| range_settle | at most 20 ns | 15 ns | settle | met |
+| range_settle | at most 20 ns | 17 ns | settle | met |
 | buffer_pm | at least 55 deg | 76.6 deg (worst over 0.4 to 0.7 V) | buffer | met |
 | power | at most 1.0 mW | 1.51 mW | power | open |
 | function_tt | at most 20% | 19.5% | function | met |
 
-The whole sign-off run of this landing (`make test` in a clean clone, about 32 minutes on 8 cores, schematic) ends SIGNOFF OPEN, and the figures above marked with 0.55 V, 76.6 deg, 19.5%, 5.20, 3.53, 1.71% and 9.56 ps come from it. Over tt, ss_cold and ff_hot it gives mismatch of at most 0.67%, range errors of at most 3.4%, a settling time of at most 19 ns and at least 71 degrees of buffer margin, all met. The offset reaches 7.6 ps at ss_cold (0.7 V), the reset overlap 170 ps at ss_cold, the function figure 32.7% at ss_cold and the charge ratio 6.97 (high range), so those rows stay open. The planted cascode fault is caught.
+Over tt, ss_cold and ff_hot the same run gives mismatch of at most 0.67%, range errors of at most 3.4%, a settling time of at most 19 ns and at least 71 degrees of buffer margin, all met. The offset reaches 7.6 ps at ss_cold (0.7 V), the reset overlap 170 ps at ss_cold, the function figure 32.7% at ss_cold and the charge ratio 6.97 (high range), so those rows stay open. The planted cascode fault is caught.
 
 ## Use
 
