@@ -114,12 +114,14 @@ charge_high and charge_low (at most 1.0)
    1. First drivers: 21.6 and 11.7 (Icp 130 uA high), from the runt pulses above.
    2. First feasible search: 7.09 and 6.42 (Icp 113 uA).
    3. Revised search: 5.38 and 3.84 (Icp 110 uA). The charge slope near zero error is still above Icp, because the late pulse narrows by about 10 ps under a phase error.
+   4. DUM decap of 4 pF, in the final sign-off run: 5.34 and 3.82 at tt, 6.97 and 5.49 worst over the corners.
 
 power (at most 1.0 mW)
    1. First drivers: 1.03 mW, then 1.27 mW with the infeasible search, of which the PFD alone drew 354 uA.
    2. First feasible search: 1.55 mW, the PFD drawing 690 uA and the drivers 226 uA.
-   3. Revised search: 1.51 mW. The mirror bank (137 uA including the pump legs) and the buffer (234 uA) take about 0.45 mW, so the PFD and drivers must come down to about 0.45 mW, which the full-swing pulses at 61 ps per FO4 stage do not yet allow.
+   3. Revised search: 1.51 mW, and 1.51 mW again in the final sign-off run with the 4 pF decap. The mirror bank (137 uA including the pump legs) and the buffer (234 uA) take about 0.45 mW, so the PFD and drivers must come down to about 0.45 mW, which the full-swing pulses at 61 ps per FO4 stage do not yet allow.
 
 offset_mc (at most 6 ps)
    1. First drivers: 21.9 ps worst of 60.
    2. Revised search and the faster buffer: 9.46 ps worst of 60, 11 samples above 6 ps.
+   3. DUM decap of 4 pF, in the final sign-off run: 9.56 ps worst of 60.
