@@ -3,3 +3,9 @@
 vedge raw VSS pulse(0 {vdd} {delay} 30p 30p {period/2-30p} {period})
 rgate raw OUT 250 $ output resistance of the driving gate
 .ends bench_clock
+
+* static or stepped control pin from the same kind of gate
+.subckt bench_pin OUT VSS level=1 at=1 from=0
+vlevel raw VSS pwl(0 {from*vdd} {at} {from*vdd} {at+30p} {level*vdd})
+rgate raw OUT 250 $ output resistance of the driving gate
+.ends bench_pin
