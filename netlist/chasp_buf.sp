@@ -35,8 +35,8 @@ xstart_fold VDD start bias_fold VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p p
 * class-AB bias, replicas of the output and floating devices
 xabn_leg ab_n IBUF VDD VDD sg13_lv_pmos w=3.75u l=2u as=1.28p ad=1.28p ps=8.18u pd=8.18u $ 5 uA
 xabn_float ab_n ab_n rep_n VSS sg13_lv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.7u pd=10.7u $ replica of the floating nmos at half its current
-xabn_out rep_n rep_n VSS VSS sg13_lv_nmos w=0.75u l=0.5u as=0.26p ad=0.26p ps=2.18u pd=2.18u $ replica of the output nmos at an eighteenth of its width
-xabp_out rep_p rep_p VDD VDD sg13_lv_pmos w=3.75u l=0.5u as=1.28p ad=1.28p ps=8.18u pd=8.18u $ replica of the output pmos at an eighteenth of its width
+xabn_out rep_n rep_n VSS VSS sg13_lv_nmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ replica at a fourth and a half of the output width, for about 30 uA idle
+xabp_out rep_p rep_p VDD VDD sg13_lv_pmos w=15u l=0.5u as=5.1p ad=5.1p ps=30.68u pd=30.68u $ same ratio as the nmos replica
 xabp_float ab_p ab_p rep_p VDD sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.7u pd=20.7u $ replica of the floating pmos at half its current
 xabp_leg ab_p bias_n VSS VSS sg13_lv_nmos w=1.25u l=2u as=0.425p ad=0.425p ps=3.18u pd=3.18u $ 2.5 uA
 
@@ -67,14 +67,14 @@ xfold_n1 fold_n1 bias_fold VSS VSS sg13_lv_nmos w=50u l=10u ng=5 as=12.8p ad=10.
 xfold_n2 fold_n2 bias_fold VSS VSS sg13_lv_nmos w=50u l=10u ng=5 as=12.8p ad=10.2p ps=76u pd=61u $ 25 uA, 500 um2 for offset, static gate
 
 * class-AB output
-xout_p OUT gate_p VDD VDD sg13_lv_pmos w=67.5u l=0.5u ng=15 as=15.3p ad=12.8p ps=98.4u pd=76.6u $ about 105 uA idle, sources 120 uA
-xout_n OUT gate_n VSS VSS sg13_lv_nmos w=13.5u l=0.5u ng=3 as=3.06p ad=2.3p ps=20.0u pd=15.4u $ about 105 uA idle, sinks 120 uA
+xout_p OUT gate_p VDD VDD sg13_lv_pmos w=67.5u l=0.5u ng=15 as=15.3p ad=12.8p ps=98.4u pd=76.6u $ about 30 uA idle, sources 120 uA
+xout_n OUT gate_n VSS VSS sg13_lv_nmos w=13.5u l=0.5u ng=3 as=3.06p ad=2.3p ps=20.0u pd=15.4u $ about 30 uA idle, sinks 120 uA
 
 * miller compensation
-xcomp_p OUT comp_p cap_cmim w=40u l=40u $ 2.4 pF
-xzero_p comp_p gate_p VSS rppd w=1u l=9.5u $ about 2.5 kohm, above 1/gm of the output pair, so the zero sits in the left half plane near the output pole
-xcomp_n OUT comp_n cap_cmim w=40u l=40u $ 2.4 pF
-xzero_n comp_n gate_n VSS rppd w=1u l=9.5u $ about 2.5 kohm
+xcomp_p OUT comp_p cap_cmim w=52u l=52u $ 4 pF, since the 30 uA output idle puts the output pole near 40 MHz
+xzero_p comp_p gate_p VSS rppd w=1u l=19u $ about 5 kohm, above 1/gm of the output pair at 30 uA, so the zero sits in the left half plane near the output pole
+xcomp_n OUT comp_n cap_cmim w=52u l=52u $ 4 pF
+xzero_n comp_n gate_n VSS rppd w=1u l=19u $ about 5 kohm
 
 * wire loads
 cw_gate_p gate_p VSS 5f $ wire-load estimate
