@@ -1,17 +1,18 @@
 chasp charge per cycle against phase error
 .include netlist/chasp.sp
 .include bench/stimulus.inc
-.param span=1 lag=0
+.param span=1 lag=0 hold_up=1 held=0
 
 * supply, reference and pins
 vdd vdd 0 {vdd}
 iref vdd iref 10u
-ven en 0 {vdd}
-vrange range 0 {span*vdd}
+xen en 0 bench_pin level=1 at=0 from=1
+xrange range 0 bench_pin level={span} at=0 from={span}
 
 * fb lags ref by the phase error, twenty cycles to settle dum before the measured one
-xref ref 0 bench_clock delay=1n
-xfb fb 0 bench_clock delay={1n + lag}
+* With held = 1 only the held input has an edge, so the pump runs at its dc current.
+xref ref 0 bench_clock delay={held > 0.5 ? (hold_up > 0.5 ? 1n : 1u) : 1n} period={held > 0.5 ? 4u : 2n}
+xfb fb 0 bench_clock delay={held > 0.5 ? (hold_up > 0.5 ? 1u : 1n) : 1n + lag} period={held > 0.5 ? 4u : 2n}
 
 xdut ref fb iref range en out vdd 0 chasp
 vsense out out_held 0
@@ -20,16 +21,39 @@ vout out_held 0 0.55
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save vsense#branch
+save vsense#branch xdut.gp_out xdut.gn_out vdd
 foreach span 1 0
+
+  * pump's own dc current at 0.55 V, up then down
+  alterparam span = $span
+  alterparam held = 1
+  foreach hold 1 0
+    alterparam hold_up = $hold
+    reset
+    tran 100p 150n
+    unlet iout
+    meas tran iout avg vsense#branch from=140n to=150n
+    echo dc $span $hold $&iout
+    destroy all
+  end
+
+  * charge per cycle and switch on-times at each error
+  alterparam held = 0
   foreach lag 0 1e-11 -1e-11 2e-11 -2e-11 5e-11 -5e-11 1e-10 -1e-10 2e-10 -2e-10 4e-10 -4e-10
-    alterparam span = $span
     alterparam lag = $lag
     reset
     tran 5p 42n 39.9n
-    unlet q
+    let half = v(vdd)[0]/2
+    unlet q up_fall up_rise dn_rise dn_fall
     meas tran q integ vsense#branch from=40n to=42n
+    meas tran up_fall when xdut.gp_out=$&half fall=1 td=40.5n
+    meas tran up_rise when xdut.gp_out=$&half rise=1 td=40.5n
+    meas tran dn_rise when xdut.gn_out=$&half rise=1 td=40.5n
+    meas tran dn_fall when xdut.gn_out=$&half fall=1 td=40.5n
+    let up_on = up_rise - up_fall
+    let dn_on = dn_fall - dn_rise
     echo charge $span $lag $&q
+    echo ontime $span $lag $&up_on $&dn_on
     destroy all
   end
 end

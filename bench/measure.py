@@ -49,15 +49,30 @@ def by_error(points):
 
 # charge against phase error
 
-def charge_error_ratio(points):
-    """points: (phase error s, charge per cycle C). Returns (worst ratio, Icp)."""
+def dc_current(rows):
+    """rows: (held 1 up or 0 down, current out of OUT A). Mean of the up and down magnitudes."""
+    table = {}
+    for hold, current in rows:
+        key = int(hold)
+        if key in table:
+            raise MeasureError(f"dc current {'up' if key else 'down'} appears twice")
+        table[key] = current
+    if set(table) != {0, 1}:
+        raise MeasureError("the dc current needs one up and one down sample")
+    up, down = table[1], -table[0]
+    if up <= 0 or down <= 0:
+        raise MeasureError(f"dc current of the wrong sign (up {up:g} A, down {down:g} A)")
+    return (up + down) / 2
+
+
+def charge_error_ratio(points, icp):
+    """points: (phase error s, charge per cycle C); icp: the pump's dc current (A). Worst ratio."""
+    if not icp > 0:
+        raise MeasureError(f"Icp must be positive, got {icp:g} A")
     table = by_error(points)
-    for needed in (0.0, 400.0, -400.0):
+    for needed in (0.0, 10.0, -10.0, 400.0, -400.0):
         if needed not in table:
             raise MeasureError(f"no charge at {needed:g} ps")
-    icp = (table[400.0] - table[-400.0]) / (800 * PICO)
-    if icp <= 0:
-        raise MeasureError(f"charge falls with phase error (Icp {icp:g} A)")
     worst = 0.0
     for error_ps, charge in table.items():
         if error_ps == 0.0:
@@ -65,33 +80,61 @@ def charge_error_ratio(points):
         ideal = icp * error_ps * PICO
         bound = max(0.1 * abs(ideal), CHARGE_FLOOR_C)
         worst = max(worst, abs(charge - table[0.0] - ideal) / bound)
-    return worst, icp
+    return worst
+
+
+def on_time_step_ps(rows):
+    """rows: (phase error s, up on-time s, down on-time s). Worst step of the effective on-time
+    difference near zero error: (up - down)(e) - (up - down)(0) - e, over 10 and 20 ps of either sign."""
+    table = {}
+    for error, up_on, down_on in rows:
+        key = round(error / PICO, 6)
+        if key in table:
+            raise MeasureError(f"on-times at {key} ps appear twice")
+        if up_on <= 0 or down_on <= 0:
+            raise MeasureError(f"on-time not positive at {key} ps")
+        table[key] = (up_on - down_on) / PICO
+    worst = 0.0
+    for error_ps in (0.0, 10.0, -10.0, 20.0, -20.0):
+        if error_ps not in table:
+            raise MeasureError(f"no on-times at {error_ps:g} ps")
+    for error_ps in (10.0, -10.0, 20.0, -20.0):
+        step = table[error_ps] - table[0.0] - error_ps
+        if abs(step) > abs(worst):
+            worst = step
+    return worst
 
 
 # static phase offset
 
+OFFSET_RESOLUTION_PS = 1.0
+
+
 def offset_ps(points):
-    """Phase error at which the net charge per cycle crosses zero, as a magnitude in ps."""
+    """Phase error at which the net charge per cycle crosses zero, as a magnitude in ps.
+
+    The deck narrows the bracket to 1 ps, so the middle of the narrowest bracket lies
+    within 0.5 ps of the crossing."""
     table = sorted(by_error(points).items())
     if len(table) < 2:
         raise MeasureError("the offset needs at least two phase errors")
-    errors = [error for error, _ in table]
-    charges = [charge for _, charge in table]
-    if charges[-1] <= charges[0]:
+    if table[-1][1] <= table[0][1]:
         raise MeasureError("charge does not rise with phase error")
-    for index in range(len(table) - 1):
-        low, high = charges[index], charges[index + 1]
-        if low == 0.0:
-            return abs(errors[index])
-        if low < 0.0 < high or high < 0.0 < low:
-            fraction = -low / (high - low)
-            return abs(errors[index] + fraction * (errors[index + 1] - errors[index]))
-    if charges[-1] == 0.0:
-        return abs(errors[-1])
-
-    # no bracket: extrapolate along the outer pair
-    slope = (charges[-1] - charges[0]) / (errors[-1] - errors[0])
-    return abs(errors[0] - charges[0] / slope)
+    best = None
+    for (low, q_low), (high, q_high) in zip(table, table[1:]):
+        if q_low == 0.0:
+            return abs(low)
+        if (q_low < 0.0 < q_high) or (q_high < 0.0 < q_low):
+            if best is None or high - low < best[1] - best[0]:
+                best = (low, high)
+    if table[-1][1] == 0.0:
+        return abs(table[-1][0])
+    if best is None:
+        raise MeasureError("no phase error brackets the zero of the net charge")
+    low, high = best
+    if high - low > OFFSET_RESOLUTION_PS + 1e-6:
+        raise MeasureError(f"the narrowest bracket is {high - low:.3g} ps wide, above {OFFSET_RESOLUTION_PS:g} ps")
+    return abs((low + high) / 2)
 
 
 # up and down currents against output voltage
@@ -178,12 +221,16 @@ def figures(bench, text):
         return currents(samples(text, "current", 4))
     if bench == "charge":
         rows = samples(text, "charge", 3)
+        currents_dc = samples(text, "dc", 3)
+        on_times = samples(text, "ontime", 4)
         result = {}
         for span, name in ((1, "high"), (0, "low")):
+            icp = dc_current([(hold, current) for s, hold, current in currents_dc if int(s) == span])
             points = [(error, charge) for s, error, charge in rows if int(s) == span]
-            ratio, icp = charge_error_ratio(points)
-            result[f"error_ratio_{name}"] = ratio
+            result[f"error_ratio_{name}"] = charge_error_ratio(points, icp)
             result[f"icp_{name}_ua"] = icp * 1e6
+            result[f"on_step_{name}_ps"] = on_time_step_ps(
+                [(error, up_on, down_on) for s, error, up_on, down_on in on_times if int(s) == span])
         return result
     if bench == "offset":
         return {"spo_ps": offset_ps(samples(text, "charge", 2))}

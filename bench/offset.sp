@@ -6,8 +6,8 @@ chasp static phase offset, high range
 * supply, reference and pins
 vdd vdd 0 {vdd}
 iref vdd iref 10u
-ven en 0 {vdd}
-vrange range 0 {vdd}
+xen en 0 bench_pin level=1 at=0 from=1
+xrange range 0 bench_pin level=1 at=0 from=1
 
 xref ref 0 bench_clock delay=1n
 xfb fb 0 bench_clock delay={1n + lag}
@@ -20,16 +20,72 @@ vout out_held 0 {vout}
 .control
 set num_threads=1
 save vsense#branch out xdut.dum
-foreach lag 1e-11 -1e-11 0
-  alterparam lag = $lag
+
+* bracket the zero of the net charge, widening once if it lies outside 10 ps
+* Values live in shell variables, because each tran opens a new plot.
+set low = -1e-11
+set high = 1e-11
+set widened = 0
+let searching = 1
+while searching > 0
+  alterparam lag = $low
   reset
   tran 5p 22n 19.9n
   unlet q
   meas tran q integ vsense#branch from=20n to=22n
-  echo charge $lag $&q
+  echo charge $low $&q
+  set q_low = "$&q"
+  alterparam lag = $high
+  reset
+  tran 5p 22n 19.9n
+  unlet q
+  meas tran q integ vsense#branch from=20n to=22n
+  echo charge $high $&q
+  set q_high = "$&q"
+  let sign = $q_low*$q_high
+  let searching = 0
+  if sign > 0
+    if $widened > 0
+      echo offset_bracket_lost
+      quit 1
+    end
+    set low = -4e-11
+    set high = 4e-11
+    set widened = 1
+    let searching = 1
+  end
 end
 
-* dum against out over the last cycle, at zero error
+* false position held inside the middle half, until the bracket is 1 ps wide
+let width = $high - $low
+while width > 1e-12
+  let guess = $low - $q_low*($high - $low)/($q_high - $q_low)
+  let quarter = ($high - $low)/4
+  if guess < $low + quarter
+    let guess = $low + quarter
+  end
+  if guess > $high - quarter
+    let guess = $high - quarter
+  end
+  set lag_now = "$&guess"
+  alterparam lag = $lag_now
+  reset
+  tran 5p 22n 19.9n
+  unlet q
+  meas tran q integ vsense#branch from=20n to=22n
+  echo charge $lag_now $&q
+  let side = q*$q_low
+  if side > 0
+    set low = $lag_now
+    set q_low = "$&q"
+  else
+    set high = $lag_now
+    set q_high = "$&q"
+  end
+  let width = $high - $low
+end
+
+* dum against out over the last cycle, at the last error run
 unlet dum_avg out_avg
 meas tran dum_avg avg xdut.dum from=20n to=22n
 meas tran out_avg avg out from=20n to=22n

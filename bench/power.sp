@@ -5,14 +5,21 @@ chasp supply power, high range, zero phase error
 
 * supply, reference and pins
 vdd vdd 0 {vdd}
+vdig vdig 0 {vdd}
 iref vdd iref 10u
-ven en 0 {vdd}
-vrange range 0 {vdd}
+xen en 0 bench_pin level=1 at=0 from=1
+xrange range 0 bench_pin level=1 at=0 from=1
 
 xref ref 0 bench_clock delay=1n
 xfb fb 0 bench_clock delay=1n
 
-xdut ref fb iref range en out vdd 0 chasp
+* the blocks of chasp, wired as in the top cell, with the pfd and drivers on their own supply
+xpfd ref fb en up_n dn_n vdig 0 chasp_pfd
+xdrv up_n dn_n gp_out gp_dum gn_out gn_dum vdig 0 chasp_drv
+xpump gp_out gp_dum gn_out gn_dum src_p src_n out dum vdd 0 chasp_pump
+xmirror iref range en src_p src_n dum ibuf vdd 0 chasp_mirror
+xbuf out dum dum ibuf en vdd 0 chasp_buf
+
 vsense out filter 0
 xlpf filter 0 chasp_lpf
 .ic v(filter)=0.55 v(xlpf.mid)=0.55
@@ -20,11 +27,16 @@ xlpf filter 0 chasp_lpf
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save vdd vdd#branch
+save vdd vdd#branch vdig#branch
 tran 5p 41n
-unlet supply
+unlet supply digital
 meas tran supply avg vdd#branch from=21n to=41n
-let power = -supply*v(vdd)[0]*1e3
+meas tran digital avg vdig#branch from=21n to=41n
+let digital_mw = -digital*v(vdd)[0]*1e3
+let power = -(supply + digital)*v(vdd)[0]*1e3
+let digital_pc = -digital*2n*1e12
+echo "pfd_drv_mw = $&digital_mw"
+echo "pfd_drv_charge_pc = $&digital_pc"
 echo "power_mw = $&power"
 .endc
 .end

@@ -5,8 +5,8 @@ chasp pfd reset overlap at zero phase error
 * supply, reference and pins
 vdd vdd 0 {vdd}
 iref vdd iref 10u
-ven en 0 {vdd}
-vrange range 0 {vdd}
+xen en 0 bench_pin level=1 at=0 from=1
+xrange range 0 bench_pin level=1 at=0 from=1
 
 xref ref 0 bench_clock delay=1n
 xfb fb 0 bench_clock delay=1n

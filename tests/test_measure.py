@@ -23,56 +23,114 @@ def linear(icp, offset=0.0, errors=ERRORS_PS):
 # charge against phase error
 
 def test_linear_charge_has_no_error():
-    ratio, icp = measure.charge_error_ratio(linear(100 * UA, offset=0.05 * FC))
+    ratio = measure.charge_error_ratio(linear(100 * UA, offset=0.05 * FC), 100 * UA)
     assert ratio == pytest.approx(0.0, abs=1e-9)
-    assert icp == pytest.approx(100 * UA)
+
+
+def test_uniform_excess_against_dc_current_fails():
+    # a pump 15% above its own dc current at every error
+    ratio = measure.charge_error_ratio(linear(115 * UA), 100 * UA)
+    assert ratio == pytest.approx(1.5, rel=1e-6)
+    assert ratio > 1.0
 
 
 def test_dead_zone_is_caught():
     points = [(e, 0.0 if abs(e) <= 20 * PS else 100 * UA * e) for e, _ in linear(100 * UA)]
-    ratio, _ = measure.charge_error_ratio(points)
+    ratio = measure.charge_error_ratio(points, 100 * UA)
     # worst at 20 ps: 2 fC lost against the 0.3 fC floor
     assert ratio == pytest.approx(2.0 / 0.3, rel=1e-6)
 
 
 def test_double_gain_on_one_side():
     points = [(e, 100 * UA * e * (2 if e < 0 else 1)) for e, _ in linear(1.0)]
-    ratio, icp = measure.charge_error_ratio(points)
-    assert icp == pytest.approx(150 * UA)
-    # worst at -400 ps: 80 fC measured against 60 fC ideal, bound 6 fC
-    assert ratio == pytest.approx(20 / 6, rel=1e-6)
+    ratio = measure.charge_error_ratio(points, 100 * UA)
+    # worst at -400 ps: 80 fC measured against 40 fC ideal, bound 4 fC
+    assert ratio == pytest.approx(40 / 4, rel=1e-6)
 
 
 def test_charge_worst_in_both_orders():
     points = linear(100 * UA)
     points = [(e, q + (0.6 * FC if e == 10 * PS else 0) + (0.9 * FC if e == -20 * PS else 0)) for e, q in points]
-    forward, _ = measure.charge_error_ratio(points)
-    backward, _ = measure.charge_error_ratio(list(reversed(points)))
+    forward = measure.charge_error_ratio(points, 100 * UA)
+    backward = measure.charge_error_ratio(list(reversed(points)), 100 * UA)
     assert forward == pytest.approx(3.0) and backward == pytest.approx(3.0)
 
 
-def test_charge_of_the_wrong_sign_fails():
+def test_charge_with_no_current_fails():
     with pytest.raises(MeasureError):
-        measure.charge_error_ratio(linear(-100 * UA))
+        measure.charge_error_ratio(linear(100 * UA), 0.0)
+    with pytest.raises(MeasureError):
+        measure.charge_error_ratio(linear(100 * UA), -100 * UA)
 
 
-def test_charge_needs_its_end_points():
+def test_charge_needs_its_points():
     with pytest.raises(MeasureError):
-        measure.charge_error_ratio(linear(100 * UA, errors=[0, 10, -10, 200, -200]))
+        measure.charge_error_ratio(linear(100 * UA, errors=[0, 10, -10, 200, -200]), 100 * UA)
+
+
+def test_dc_current_is_the_mean_of_up_and_down():
+    assert measure.dc_current([(1, 104 * UA), (0, -96 * UA)]) == pytest.approx(100 * UA)
+    assert measure.dc_current([(0, -96 * UA), (1, 104 * UA)]) == pytest.approx(100 * UA)
+
+
+def test_dc_current_of_the_wrong_sign_or_missing_fails():
+    with pytest.raises(MeasureError):
+        measure.dc_current([(1, 104 * UA), (0, 96 * UA)])
+    with pytest.raises(MeasureError):
+        measure.dc_current([(1, 104 * UA)])
+    with pytest.raises(MeasureError):
+        measure.dc_current([(1, 104 * UA), (1, 104 * UA), (0, -96 * UA)])
+
+
+def on_times(step_at):
+    rows = []
+    for e in (0, 10, -10, 20, -20):
+        up = 100 + max(e, 0) + step_at.get(e, 0.0)
+        down = 100 + max(-e, 0)
+        rows.append((e * PS, up * PS, down * PS))
+    return rows
+
+
+def test_on_time_step_known_answer_and_sign():
+    assert measure.on_time_step_ps(on_times({})) == pytest.approx(0.0, abs=1e-9)
+    assert measure.on_time_step_ps(on_times({10: 1.5})) == pytest.approx(1.5)
+    assert measure.on_time_step_ps(on_times({-20: -2.5})) == pytest.approx(-2.5)
+
+
+def test_on_time_step_worst_in_both_orders():
+    rows = on_times({10: 1.0, -10: -3.0})
+    assert measure.on_time_step_ps(rows) == pytest.approx(-3.0)
+    assert measure.on_time_step_ps(list(reversed(rows))) == pytest.approx(-3.0)
+
+
+def test_on_time_step_needs_zero_error():
+    with pytest.raises(MeasureError):
+        measure.on_time_step_ps([row for row in on_times({}) if row[0] != 0.0])
 
 
 # static phase offset
 
 def test_offset_known_answer():
-    points = [(e * PS, 100 * UA * (e + 2.0) * PS) for e in (-10, 0, 10)]
+    points = [(e * PS, 100 * UA * (e + 2.0) * PS) for e in (-10, 10, -2.5, -1.5)]
     assert measure.offset_ps(points) == pytest.approx(2.0)
-    points = [(e * PS, 100 * UA * (e - 3.5) * PS) for e in (0, 10, -10)]
-    assert measure.offset_ps(points) == pytest.approx(3.5)
+    points = [(e * PS, 100 * UA * (e - 3.5) * PS) for e in (3.0, 10, -10, 3.8)]
+    assert measure.offset_ps(points) == pytest.approx(3.4)
 
 
-def test_offset_outside_the_points_is_extrapolated():
-    points = [(e * PS, 100 * UA * (e + 25.0) * PS) for e in (-10, 0, 10)]
-    assert measure.offset_ps(points) == pytest.approx(25.0)
+def test_offset_takes_the_narrowest_bracket_in_both_orders():
+    points = [(e * PS, 100 * UA * (e - 4.2) * PS) for e in (-10, 10, 3.9, 4.6, 2.0)]
+    assert measure.offset_ps(points) == pytest.approx(4.25)
+    assert measure.offset_ps(list(reversed(points))) == pytest.approx(4.25)
+
+
+def test_offset_with_a_wide_bracket_fails():
+    with pytest.raises(MeasureError):
+        measure.offset_ps([(e * PS, 100 * UA * (e + 2.0) * PS) for e in (-10, 0, 10)])
+
+
+def test_offset_outside_the_points_fails():
+    with pytest.raises(MeasureError):
+        measure.offset_ps([(e * PS, 100 * UA * (e + 25.0) * PS) for e in (-10, 0, 10)])
 
 
 def test_offset_of_a_reversed_pump_fails():
@@ -182,11 +240,11 @@ def test_garbled_and_missing_lines_fail():
 
 def test_command_line_on_a_log(tmp_path):
     log = tmp_path / "run.log"
-    log.write_text("".join(f"charge {e * PS:g} {100 * UA * (e + 1.5) * PS:g}\n" for e in (-10, 0, 10)))
+    log.write_text("".join(f"charge {e * PS:g} {100 * UA * (e + 1.5) * PS:g}\n" for e in (-10, 10, -1.2, -1.9)))
     done = subprocess.run([sys.executable, os.path.join(HERE, "..", "bench", "measure.py"), "offset", str(log)],
                           capture_output=True, text=True)
     assert done.returncode == 0
-    assert done.stdout.strip() == "spo_ps = 1.5"
+    assert done.stdout.strip() == "spo_ps = 1.55"
 
 
 def test_command_line_without_log_fails(tmp_path):
