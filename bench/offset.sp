@@ -9,6 +9,8 @@ iref vdd iref 10u
 xen en 0 bench_pin level=1 at=0 from=1
 xrange range 0 bench_pin level=1 at=0 from=1
 
+* fb lags ref by the phase error; the fourth cycle is measured, since from the second
+* on the charge per cycle drifts by about 0.01 fC (0.1 ps) at tt
 xref ref 0 bench_clock delay=1n
 xfb fb 0 bench_clock delay={1n + lag}
 
@@ -30,16 +32,16 @@ let searching = 1
 while searching > 0
   alterparam lag = $low
   reset
-  tran 5p 22n 19.9n
+  tran 5p 10n 7.9n
   unlet q
-  meas tran q integ vsense#branch from=20n to=22n
+  meas tran q integ vsense#branch from=8n to=10n
   echo charge $low $&q
   set q_low = "$&q"
   alterparam lag = $high
   reset
-  tran 5p 22n 19.9n
+  tran 5p 10n 7.9n
   unlet q
-  meas tran q integ vsense#branch from=20n to=22n
+  meas tran q integ vsense#branch from=8n to=10n
   echo charge $high $&q
   set q_high = "$&q"
   let sign = $q_low*$q_high
@@ -70,9 +72,9 @@ while width > 1e-12
   set lag_now = "$&guess"
   alterparam lag = $lag_now
   reset
-  tran 5p 22n 19.9n
+  tran 5p 10n 7.9n
   unlet q
-  meas tran q integ vsense#branch from=20n to=22n
+  meas tran q integ vsense#branch from=8n to=10n
   echo charge $lag_now $&q
   let side = q*$q_low
   if side > 0
@@ -85,10 +87,10 @@ while width > 1e-12
   let width = $high - $low
 end
 
-* dum against out over the last cycle, at the last error run
+* dum against out over the measured cycle of the last run
 unlet dum_avg out_avg
-meas tran dum_avg avg xdut.dum from=20n to=22n
-meas tran out_avg avg out from=20n to=22n
+meas tran dum_avg avg xdut.dum from=8n to=10n
+meas tran out_avg avg out from=8n to=10n
 let dum_minus_out = (dum_avg - out_avg)*1e3
 echo "dum_minus_out_mv = $&dum_minus_out"
 .endc

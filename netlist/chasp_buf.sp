@@ -75,9 +75,4 @@ xcomp_p OUT comp_p cap_cmim w=52u l=52u $ 4 pF, since the 30 uA output idle puts
 xzero_p comp_p gate_p VSS rppd w=1u l=19u $ about 5 kohm, above 1/gm of the output pair at 30 uA, so the zero sits in the left half plane near the output pole
 xcomp_n OUT comp_n cap_cmim w=52u l=52u $ 4 pF
 xzero_n comp_n gate_n VSS rppd w=1u l=19u $ about 5 kohm
-
-* wire loads
-cw_gate_p gate_p VSS 5f $ wire-load estimate
-cw_gate_n gate_n VSS 5f $ wire-load estimate
-cw_out OUT VSS 10f $ wire-load estimate
 .ends chasp_buf

@@ -91,13 +91,4 @@ xup_dump3 DUM low_p up3 VDD sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps
 xibuf_src nibuf IREF VSS VSS sg13_lv_nmos w=13.6u l=3u ng=2 as=4.624p ad=2.584p ps=28.56u pd=14.36u $ 10 uA, same as the reference
 xibuf_cas nibufc vbnc nibuf VSS sg13_lv_nmos w=9.6u l=2u ng=2 as=3.264p ad=1.824p ps=20.56u pd=10.36u $ same as the reference cascode
 xibuf_en IBUF EN nibufc VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 10 uA at a few mV
-
-* wire-load estimates
-cw_iref IREF VSS 20f $ wire-load estimate, gate line across both leg rows
-cw_pbias pbias VSS 20f $ wire-load estimate, gate line across both leg rows
-cw_vbnc vbnc VSS 10f $ wire-load estimate
-cw_vbpc vbpc VSS 10f $ wire-load estimate
-cw_srcp SRC_P VSS 4f $ wire-load estimate, bus along the range switches
-cw_srcn SRC_N VSS 4f $ wire-load estimate, bus along the range switches
-cw_dum DUM VSS 10f $ wire-load estimate
 .ends chasp_mirror

@@ -11,9 +11,4 @@ xsn_dum SRC_N GN_DUM DUM VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=
 
 * dummy-node decap
 xc_dum DUM VSS cap_cmim w=51.6u l=51.6u $ about 4 pF, so dum moves less per pulse and the charge that its lag couples into OUT stays small
-
-* wire-load estimates
-cw_srcp SRC_P VSS 8f $ wire-load estimate, switch to leg drains
-cw_srcn SRC_N VSS 8f $ wire-load estimate, switch to leg drains
-cw_out OUT VSS 10f $ wire-load estimate, pump output to pin
 .ends chasp_pump
