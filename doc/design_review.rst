@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, by reviewers who had only the specification and the plan and worked concrete cases through it by hand. A second reading of the plan added case S1, and the first simulations of the whole circuit revised two budgets (V1, V2). Every finding below was accepted and fixed in the architecture, and none eases a limit of the specification. The last column names the row, test or run that covers each finding, and says plainly where that part is not built yet.
+The plan was reviewed before design work began, by reviewers who had only the specification and the plan and worked concrete cases through it by hand. A second reading of the plan added case S1, the first simulations of the whole circuit revised two budgets (V1, V2), and a review of the first build at tt traced its missed rows to causes D1 to D9. Every finding below was accepted and fixed in the architecture, and none eases a limit of the specification. The last column names the row, test or run that covers each finding, and says plainly where that part is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -92,3 +92,48 @@ The plan was reviewed before design work began, by reviewers who had only the sp
      - medium
      - The switches are 16 um and 10 um. Their drop exceeds 50 mV, but the leg and its cascode stay in saturation, and the currents stay flat to 0.7 V (up) and 0.4 V (down) at ss_cold.
      - mismatch and range rows at every corner
+   * - D1
+     - The range switches put about 0.55 pF on src_p and src_n, against 120 fF. Each node takes its capacitance times V(OUT) - V(DUM) per pulse, so the pump's gain read 9% high, the function figure 19.5% at tt and 32.7% at ss_cold, and each mV of buffer offset cost 3.5 to 5.5 ps, which gave 9.6 ps of sampled offset.
+     - high
+     - Two cascodes a leg, one to the source node and one to DUM, with the range switches at the cascode sources, so only cascode drains and the steering pair load src_p and src_n (at most 250 fF together). The DUM decap is at least 50 times the larger node.
+     - charge_high, charge_low, function, offset_mc, and the node capacitance printed by the currents bench (src_nodes_ff)
+   * - D2
+     - The charge stepped by 0.8 to 1.0 fC (high range) as the error left zero, because the reset gate's delay depended on which input arrived last and the search judged only simultaneous edges.
+     - high
+     - The reset gate is two half-width stacks in swapped input order. The swarm holds the step of the effective UP-minus-DN on-time at the switch gates at 10 and 20 ps of either sign, in both orders, to 2 ps. The charge bench prints the on-times at the switch gates beside each point.
+     - charge_high and charge_low, the step limit in the recorded sizing run and its tests
+   * - D3
+     - The overlap of 90 to 110 ps at tt scales by about 1.52 at ss and 1.08 V, so the winner's 109.5 ps read 170 ps at ss_cold against 150 ps.
+     - high
+     - The search holds the overlap to at most 135 ps at ss and 1.08 V at both -40 and 105 C, with every switch gate reaching its rail there too.
+     - reset_width at both temperatures at every corner, and the ss re-check in the recorded sizing run
+   * - D4
+     - The PFD and drivers switched about 1.1 pF, with no term for it in the search, and the buffer idled 105 uA in its output, so power read 1.51 mW against 1.0 mW.
+     - high
+     - The search holds the supply charge of the PFD and drivers to 0.8 pC per cycle, the buffer's class-AB output idles near 30 uA, and the power bench prints the PFD and driver share beside the total.
+     - power, and the charge limit in the recorded sizing run
+   * - D5
+     - The charge bench fitted Icp from its own end points, so a pump 15% high at every error read a ratio of 0.
+     - high
+     - Icp is the pump's own DC current at 0.55 V in the same deck, the mean of up and down.
+     - charge_high and charge_low, and the unit test in which a uniform 15% excess fails
+   * - D6
+     - The buffer's bottom-source bias and the mirror bank's cascode bias can both rest at zero, and no row showed their start-up from a supply ramp.
+     - high
+     - A startup bench ramps the supply over 1 us with EN high and REF and FB running, in both ranges, and prints the time until DUM stays within 5 mV of OUT and both leg currents within 2% of final.
+     - startup at every corner, and the settling measurement's tests
+   * - D7
+     - The planned 64-cycle enable hold (128 ns) is shorter than the enable settling at ss_cold (legs 65 to 112 ns, DUM 150 ns).
+     - medium
+     - The function bench prints the enable settling (legs within 2% and DUM within 1 mV of OUT) at every corner, and the hold of chasp_ctrl is set from its slow-corner value with 25% margin, at least 96 cycles.
+     - enable_settle_ns of the function bench at every corner; the hold itself with chasp_ctrl (not built yet)
+   * - D8
+     - The up path drops about 86 mV at ss_cold, and the worst crossing (ss, 1.08 V, 105 C) was never run.
+     - medium
+     - Each block's shortest bench runs once at the crossings of the operating ranges, and a miss is mended and kept as a row or listed.
+     - the recorded crossing runs (make crossings)
+   * - D9
+     - The offset bench interpolated between 0 and 10 ps across the charge step, so the reported crossing could sit several ps from a closed loop's lock point.
+     - medium
+     - The deck brackets the zero of the net charge and narrows the bracket by a guarded false-position search to 1 ps, and the figure is its middle, within 0.5 ps of the crossing.
+     - offset and offset_mc, and the offset measurement's tests

@@ -99,6 +99,9 @@ Buffer stuck after enable
 Single-stage buffer
    A single folded-cascode stage has a closed-loop output conductance of about its gm (1 mS), so the 100 uA of a held pump would leave about 100 mV between DUM and OUT. The buffer keeps two stages.
 
+Margin lost with the output idle
+   Cutting the class-AB output idle from 105 to about 30 uA lowered the output stage's gm by about three, and the phase margin fell to 43 to 47 degrees over 0.4 to 0.7 V at tt, because the Miller compensation had been set for the faster output pole. The Miller capacitors went from 2.4 to 4 pF and their zero resistors from 2.5 to 5 kohm. The buffer bench then read 84.9 to 87.1 degrees at a unity gain of 20.7 to 23.9 MHz at tt (`signoff sim signoff/chasp.toml buffer --corner tt`, schematic).
+
 Attempts at missed rows
 -----------------------
 
