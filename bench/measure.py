@@ -111,7 +111,12 @@ OFFSET_RESOLUTION_PS = 1.0
 
 
 def offset_ps(points):
-    """Phase error at which the net charge per cycle crosses zero, as a magnitude in ps.
+    """Phase error at which the net charge per cycle crosses zero, as a magnitude in ps."""
+    return abs(offset_lag_ps(points))
+
+
+def offset_lag_ps(points):
+    """Signed phase error (FB behind REF positive) at which the net charge per cycle crosses zero.
 
     The deck narrows the bracket to 1 ps, so the middle of the narrowest bracket lies
     within 0.5 ps of the crossing."""
@@ -123,18 +128,18 @@ def offset_ps(points):
     best = None
     for (low, q_low), (high, q_high) in zip(table, table[1:]):
         if q_low == 0.0:
-            return abs(low)
+            return low
         if (q_low < 0.0 < q_high) or (q_high < 0.0 < q_low):
             if best is None or high - low < best[1] - best[0]:
                 best = (low, high)
     if table[-1][1] == 0.0:
-        return abs(table[-1][0])
+        return table[-1][0]
     if best is None:
         raise MeasureError("no phase error brackets the zero of the net charge")
     low, high = best
     if high - low > OFFSET_RESOLUTION_PS + 1e-6:
         raise MeasureError(f"the narrowest bracket is {high - low:.3g} ps wide, above {OFFSET_RESOLUTION_PS:g} ps")
-    return abs((low + high) / 2)
+    return (low + high) / 2
 
 
 # up and down currents against output voltage
@@ -233,7 +238,8 @@ def figures(bench, text):
                 [(error, up_on, down_on) for s, error, up_on, down_on in on_times if int(s) == span])
         return result
     if bench == "offset":
-        return {"spo_ps": offset_ps(samples(text, "charge", 2))}
+        lag = offset_lag_ps(samples(text, "charge", 2))
+        return {"spo_ps": abs(lag), "lag_at_zero_ps": lag}
     if bench == "settle":
         worst = 0.0
         edges = samples(text, "edge", 2)

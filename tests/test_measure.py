@@ -244,7 +244,15 @@ def test_command_line_on_a_log(tmp_path):
     done = subprocess.run([sys.executable, os.path.join(HERE, "..", "bench", "measure.py"), "offset", str(log)],
                           capture_output=True, text=True)
     assert done.returncode == 0
-    assert done.stdout.strip() == "spo_ps = 1.55"
+    assert done.stdout.split("\n")[:2] == ["spo_ps = 1.55", "lag_at_zero_ps = -1.55"]
+
+
+def test_offset_lag_keeps_its_sign():
+    late = [(e * PS, 100 * UA * (e - 2.5) * PS) for e in (2.0, 3.0, -10, 10)]
+    early = [(e * PS, 100 * UA * (e + 2.5) * PS) for e in (-2.0, -3.0, -10, 10)]
+    assert measure.offset_lag_ps(late) == pytest.approx(2.5)
+    assert measure.offset_lag_ps(early) == pytest.approx(-2.5)
+    assert measure.offset_ps(early) == pytest.approx(2.5)
 
 
 def test_command_line_without_log_fails(tmp_path):

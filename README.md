@@ -59,14 +59,17 @@ Over tt, ss_cold and ff_hot the same run gives mismatch of at most 0.67%, range 
 
 ## Use
 
-A fresh clone needs ngspice (45 was used), the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with the packages of requirements.txt, and `signoff`, the sign-off command that the project needs and does not contain. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+A fresh clone needs ngspice (45 was used), the IHP SG13G2 kit under `PDK_ROOT`, KLayout, Magic and Netgen, Python 3, and `signoff`, the sign-off command that the project needs and does not contain. `make test` installs the Python packages of requirements.txt before it runs. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 | Command | What it does |
 |---|---|
 | `make` | Runs every bench of the whole circuit at tt and prints its figures |
-| `make test` | What CI runs: the unit tests, then `signoff run signoff/chasp.toml` whole, then the open list |
+| `make test` | What CI runs: the Python packages, the unit tests, the drawn core and its rule margins, then `signoff run` whole on signoff/chasp_core.toml and signoff/chasp.toml, then the open list |
+| `make layout` | Draws chasp_pump, chasp_mirror and chasp_buf into build/layout |
+| `make margins` | Prints the smallest LU.b and wide-metal spacing margins of the drawn core |
 | `make sizing` | The full particle-swarm search of the PFD and drivers, recorded in runs/sizing |
 | `make widths` | Types the recorded widths into netlist/chasp_pfd.sp and netlist/chasp_drv.sp |
+| `make crossings` | Runs the benches once at the crossings of the operating ranges, recorded in runs/crossings |
 
 ## Layout of the repository
 
@@ -75,7 +78,8 @@ A fresh clone needs ngspice (45 was used), the IHP SG13G2 kit under `PDK_ROOT`, 
 | netlist/ | One hand-written subcircuit a block, and the top cell |
 | bench/ | The ngspice benches and bench/measure.py, which turns their samples into figures |
 | sizing/ | The particle swarm and its PFD and driver evaluation |
-| signoff/ | The sign-off configuration, the copy of the locked limits, and the open list |
+| signoff/ | The sign-off configurations of the whole circuit and of the drawn core, the copies of the locked limits, and the open list |
 | tests/ | Unit tests, planted faults and test inputs |
-| runs/ | Recorded runs: the sizing search |
-| doc/ | Design review, design failures |
+| layout/ | The layout script of the drawn core, its rule-margin script and its pictures |
+| runs/ | Recorded runs: the sizing search and the crossings |
+| doc/ | Design review, design failures, pictures of the drawn cells |
