@@ -1,4 +1,6 @@
+import math
 import os
+import re
 import sys
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
@@ -9,170 +11,14 @@ import pya  # noqa: E402,F401
 import sg13g2_pycell_lib  # noqa: E402,F401
 import klayout.db as db  # noqa: E402
 
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 
-# pump: switches and dummy-node decap
-DECAP_SIDE_UM = 51.6
-
-PUMP_DEVICES = {
-    # name: (type, drain, gate, source, bulk, w, l, ng)
-    "xsp_out": ("p", "SRC_P", "GP_OUT", "OUT", "VDD", 16, 0.13, 2),
-    "xsp_dum": ("p", "SRC_P", "GP_DUM", "DUM", "VDD", 16, 0.13, 2),
-    "xsn_out": ("n", "SRC_N", "GN_OUT", "OUT", "VSS", 10, 0.13, 2),
-    "xsn_dum": ("n", "SRC_N", "GN_DUM", "DUM", "VSS", 10, 0.13, 2),
+# matched arrays of each cell, as (kind, gate nets); every other device goes into plain rows
+PLANS = {
+    "chasp_pump": [],
+    "chasp_mirror": [("n", ("IREF",)), ("p", ("pbias",))],
+    "chasp_buf": [("n", ("INP", "INN")), ("p", ("INP", "INN")), ("n", ("bias_fold",))],
 }
-PUMP_ROWS = [
-    ("p", "VDD", [("xsp_out", 2), ("xsp_dum", 2)]),
-    ("n", "VSS", [("xsn_out", 2), ("xsn_dum", 2)]),
-]
-PUMP_BLOCKS = [
-    # name: kind, (plus, minus), w, l
-    ("xc_dum", "cmim", ("DUM", "VSS"), DECAP_SIDE_UM, DECAP_SIDE_UM),
-]
-PUMP_PORTS = "GP_OUT GP_DUM GN_OUT GN_DUM SRC_P SRC_N OUT DUM VDD VSS".split()
-
-
-# buffer: folded cascode with class-AB output
-BUF_DEVICES = {
-    # enable
-    "xinv_p": ("p", "en_n", "EN", "VDD", "VDD", 1, 0.13, 1),
-    "xinv_n": ("n", "en_n", "EN", "VSS", "VSS", 0.5, 0.13, 1),
-    "xoff_ibuf": ("p", "IBUF", "EN", "VDD", "VDD", 1, 0.13, 1),
-    "xoff_bias": ("n", "bias_n", "en_n", "VSS", "VSS", 1, 0.13, 1),
-    "xoff_ab": ("n", "ab_n", "en_n", "VSS", "VSS", 1, 0.13, 1),
-    "xoff_gp": ("p", "gate_p", "EN", "VDD", "VDD", 1, 0.13, 1),
-    "xoff_gn": ("n", "gate_n", "en_n", "VSS", "VSS", 1, 0.13, 1),
-
-    # bias
-    "xbias_p": ("p", "IBUF", "IBUF", "VDD", "VDD", 7.5, 2, 2),
-    "xbias_leg": ("p", "bias_n", "IBUF", "VDD", "VDD", 3.75, 2, 1),
-    "xbias_n": ("n", "bias_n", "bias_n", "VSS", "VSS", 2.5, 2, 1),
-    "xfoldb_leg": ("p", "bias_fold", "IBUF", "VDD", "VDD", 1.88, 2, 1),
-    "xfoldb": ("n", "bias_fold", "bias_fold", "VSS", "VSS", 5, 10, 1),
-    "xoff_fold": ("n", "bias_fold", "en_n", "VSS", "VSS", 1, 0.13, 1),
-    "xoff_gp1": ("p", "gate_p1", "EN", "VDD", "VDD", 1, 0.13, 1),
-    "xcascn_leg": ("p", "casc_n", "IBUF", "VDD", "VDD", 3.75, 2, 1),
-    "xcascn": ("n", "casc_n", "casc_n", "VSS", "VSS", 1.5, 4, 1),
-    "xcascp_leg": ("n", "casc_p", "bias_n", "VSS", "VSS", 2.5, 2, 1),
-    "xcascp": ("p", "casc_p", "casc_p", "VDD", "VDD", 1.5, 2, 1),
-
-    # start-up aid
-    "xstart_leg": ("p", "start", "IBUF", "VDD", "VDD", 0.94, 2, 1),
-    "xstart_sense": ("n", "start", "bias_fold", "VSS", "VSS", 5, 10, 1),
-    "xstart_off": ("n", "start", "en_n", "VSS", "VSS", 1, 0.13, 1),
-    "xstart_fold": ("n", "VDD", "start", "bias_fold", "VSS", 1, 0.5, 1),
-
-    # class-AB bias
-    "xabn_leg": ("p", "ab_n", "IBUF", "VDD", "VDD", 3.75, 2, 1),
-    "xabn_float": ("n", "ab_n", "ab_n", "rep_n", "VSS", 5, 0.5, 1),
-    "xabn_out": ("n", "rep_n", "rep_n", "VSS", "VSS", 3, 0.5, 1),
-    "xabp_out": ("p", "rep_p", "rep_p", "VDD", "VDD", 15, 0.5, 2),
-    "xabp_float": ("p", "ab_p", "ab_p", "rep_p", "VDD", 10, 0.5, 1),
-    "xabp_leg": ("n", "ab_p", "bias_n", "VSS", "VSS", 1.25, 2, 1),
-
-    # input pairs and tails
-    "xtail_n": ("n", "tail_n", "bias_n", "VSS", "VSS", 12.5, 2, 2),
-    "xin_n1": ("n", "fold_p1", "INN", "tail_n", "VSS", 240, 2, 24),
-    "xin_n2": ("n", "fold_p2", "INP", "tail_n", "VSS", 240, 2, 24),
-    "xtail_p": ("p", "tail_p", "IBUF", "VDD", "VDD", 18.75, 2, 3),
-    "xin_p1": ("p", "fold_n1", "INN", "tail_p", "tail_p", 120, 1, 12),
-    "xin_p2": ("p", "fold_n2", "INP", "tail_p", "tail_p", 120, 1, 12),
-
-    # summing circuit
-    "xfold_p1": ("p", "fold_p1", "gate_p1", "VDD", "VDD", 14, 1.5, 4),
-    "xfold_p2": ("p", "fold_p2", "gate_p1", "VDD", "VDD", 14, 1.5, 4),
-    "xcasc_p1": ("p", "gate_p1", "casc_p", "fold_p1", "VDD", 80, 0.5, 8),
-    "xcasc_p2": ("p", "gate_p", "casc_p", "fold_p2", "VDD", 80, 0.5, 8),
-    "xfloat_n1": ("n", "gate_p1", "ab_n", "gate_n1", "VSS", 10, 0.5, 1),
-    "xfloat_p1": ("p", "gate_n1", "ab_p", "gate_p1", "VDD", 20, 0.5, 2),
-    "xfloat_n": ("n", "gate_p", "ab_n", "gate_n", "VSS", 10, 0.5, 1),
-    "xfloat_p": ("p", "gate_n", "ab_p", "gate_p", "VDD", 20, 0.5, 2),
-    "xcasc_n1": ("n", "gate_n1", "casc_n", "fold_n1", "VSS", 40, 0.5, 4),
-    "xcasc_n2": ("n", "gate_n", "casc_n", "fold_n2", "VSS", 40, 0.5, 4),
-    "xfold_n1": ("n", "fold_n1", "bias_fold", "VSS", "VSS", 50, 10, 5),
-    "xfold_n2": ("n", "fold_n2", "bias_fold", "VSS", "VSS", 50, 10, 5),
-
-    # class-AB output
-    "xout_p": ("p", "OUT", "gate_p", "VDD", "VDD", 67.5, 0.5, 15),
-    "xout_n": ("n", "OUT", "gate_n", "VSS", "VSS", 13.5, 0.5, 3),
-
-    # dummies at the ends of the matched rows
-    "dummy_in_n": ("n", "VSS", "VSS", "VSS", "VSS", 40, 2, 4),
-    "dummy_in_p": ("p", "tail_p", "tail_p", "tail_p", "tail_p", 20, 1, 2),
-    "dummy_fold_n": ("n", "VSS", "VSS", "VSS", "VSS", 40, 10, 4),
-}
-BUF_ROWS = [
-    ("n", "VSS", [("dummy_fold_n", 1), ("xfold_n1", 1), ("xfold_n2", 1), ("xfold_n1", 1), ("xfold_n2", 1),
-                  ("xfold_n1", 1), ("dummy_fold_n", 1)]),
-    ("n", "VSS", [("dummy_fold_n", 1), ("xfold_n2", 1), ("xfold_n1", 1), ("xfold_n2", 1), ("xfold_n1", 1),
-                  ("xfold_n2", 1), ("dummy_fold_n", 1)]),
-    ("n", "VSS", [("xtail_n", 2), ("xcasc_n1", 4), ("xcasc_n2", 4), ("xfloat_n1", 1), ("xfloat_n", 1),
-                  ("xout_n", 3), ("xabn_float", 1), ("xabn_out", 1)]),
-    ("p", "tail_p", [("dummy_in_p", 1), ("xin_p1", 3), ("xin_p2", 3), ("xin_p2", 3), ("xin_p1", 3),
-                     ("xin_p2", 3), ("xin_p1", 3), ("xin_p1", 3), ("xin_p2", 3), ("dummy_in_p", 1)]),
-    ("n", "VSS", [("dummy_in_n", 1), ("xin_n1", 6), ("xin_n2", 6), ("xin_n2", 6), ("xin_n1", 6), ("dummy_in_n", 1)]),
-    ("n", "VSS", [("dummy_in_n", 1), ("xin_n2", 6), ("xin_n1", 6), ("xin_n1", 6), ("xin_n2", 6), ("dummy_in_n", 1)]),
-    ("p", "VDD", [("xfold_p1", 4), ("xfold_p2", 4), ("xcasc_p1", 8), ("xcasc_p2", 8), ("xfloat_p1", 2),
-                  ("xfloat_p", 2)]),
-    ("p", "VDD", [("xout_p", 15)]),
-    ("p", "VDD", [("xtail_p", 3), ("xbias_p", 2), ("xbias_leg", 1), ("xfoldb_leg", 1), ("xcascn_leg", 1),
-                  ("xcascp", 1), ("xstart_leg", 1), ("xabn_leg", 1), ("xabp_out", 2), ("xabp_float", 1),
-                  ("xinv_p", 1), ("xoff_ibuf", 1), ("xoff_gp", 1), ("xoff_gp1", 1)]),
-    ("n", "VSS", [("xfoldb", 1), ("xstart_sense", 1), ("xbias_n", 1), ("xcascn", 1), ("xcascp_leg", 1),
-                  ("xabp_leg", 1), ("xstart_fold", 1), ("xinv_n", 1), ("xoff_bias", 1), ("xoff_ab", 1),
-                  ("xoff_gn", 1), ("xoff_fold", 1), ("xstart_off", 1)]),
-]
-BUF_BLOCKS = [
-    ("xcomp_p", "cmim", ("OUT", "comp_p"), 52, 52),
-    ("xzero_p", "rppd", ("comp_p", "gate_p"), 1, 19),
-    ("xcomp_n", "cmim", ("OUT", "comp_n"), 52, 52),
-    ("xzero_n", "rppd", ("comp_n", "gate_n"), 1, 19),
-]
-BUF_PORTS = "INP INN OUT IBUF EN VDD VSS".split()
-
-
-# mirror bank: common-centroid arrays of the legs
-MIRROR_DEVICES = {
-    # nmos array on IREF, every finger 6.8u by 3u
-    "xref": ("n", "nref", "IREF", "VSS", "VSS", 13.6, 3, 2),
-    "xibuf_src": ("n", "nibuf", "IREF", "VSS", "VSS", 13.6, 3, 2),
-    "xvbpc_sink": ("n", "vbpc", "IREF", "VSS", "VSS", 6.8, 3, 1),
-    "xfeed_low1": ("n", "nfeedm", "IREF", "VSS", "VSS", 34, 3, 5),
-    "xfeed_low2": ("n", "nfeedm", "IREF", "VSS", "VSS", 34, 3, 5),
-    "xfeed_high1": ("n", "nfeed", "IREF", "nfeedm", "VSS", 34, 3, 5),
-    "xfeed_high2": ("n", "nfeed", "IREF", "nfeedm", "VSS", 34, 3, 5),
-    "xdn_src0": ("n", "ndn0", "IREF", "VSS", "VSS", 34, 3, 5),
-    "xdn_src1": ("n", "ndn1", "IREF", "VSS", "VSS", 34, 3, 5),
-    "xdn_src2": ("n", "ndn2", "IREF", "VSS", "VSS", 34, 3, 5),
-    "xdn_src3": ("n", "ndn3", "IREF", "VSS", "VSS", 34, 3, 5),
-    "dummy_leg_n": ("n", "VSS", "VSS", "VSS", "VSS", 40.8, 3, 6),
-
-    # pmos array on pbias, every finger 18u by 1.5u
-    "xpd_high1": ("p", "ppdm", "pbias", "VDD", "VDD", 72, 1.5, 4),
-    "xpd_high2": ("p", "ppdm", "pbias", "VDD", "VDD", 72, 1.5, 4),
-    "xpd_low1": ("p", "ppd", "pbias", "ppdm", "VDD", 72, 1.5, 4),
-    "xpd_low2": ("p", "ppd", "pbias", "ppdm", "VDD", 72, 1.5, 4),
-    "xup_src0": ("p", "pup0", "pbias", "VDD", "VDD", 72, 1.5, 4),
-    "xup_src1": ("p", "pup1", "pbias", "VDD", "VDD", 72, 1.5, 4),
-    "xup_src2": ("p", "pup2", "pbias", "VDD", "VDD", 72, 1.5, 4),
-    "xup_src3": ("p", "pup3", "pbias", "VDD", "VDD", 72, 1.5, 4),
-    "dummy_leg_p": ("p", "VDD", "VDD", "VDD", "VDD", 72, 1.5, 4),
-}
-
-# point-symmetric arrangement: A to D are the nmos legs (five fingers), L and H the feeder halves,
-# R the reference, I the buffer sink and S the cascode-bias sink
-NMOS_ARRAY = ["LAHBLCHCDHLAHBL",
-              "RILHCDASBDCHLIR",
-              "LBHALHDDHCLBHAL"]
-PMOS_ARRAY = ["EAFBECFDDFCEBFAE",
-              "EAFBECFDDFCEBFAE"]
-NMOS_UNITS = {"A": "xdn_src0", "B": "xdn_src1", "C": "xdn_src2", "D": "xdn_src3", "L": "xfeed_low",
-              "H": "xfeed_high", "R": "xref", "I": "xibuf_src", "S": "xvbpc_sink"}
-PMOS_UNITS = {"A": "xup_src0", "B": "xup_src1", "C": "xup_src2", "D": "xup_src3", "E": "xpd_high",
-              "F": "xpd_low"}
-MIRROR_ROWS = []
-MIRROR_BLOCKS = []
-MIRROR_PORTS = "IREF RANGE EN SRC_P SRC_N DUM IBUF VDD VSS".split()
-
 
 # layers
 ACTIV = (1, 0)
@@ -193,7 +39,7 @@ TOPVIA1 = (125, 0)
 TOPMETAL1 = (126, 0)
 PIN_OF = {METAL3: ((30, 2), (30, 25)), METAL4: ((50, 2), (50, 25))}
 
-# rules used by the drawing, in um
+# drawing rules, in um
 GRID = 0.005
 UNIT_GAP = 0.8
 TRACK_PITCH = 0.7
@@ -204,11 +50,193 @@ RING_WIDTH = 0.6
 RING_CLEAR = 0.6
 ROW_GAP = 2.6
 NWELL_OVER_RING = 0.4
+ROW_LENGTH = 70.0
 
 
 def snap(value):
     return round(round(value / GRID) * GRID, 4)
 
+
+# netlist
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def number(text):
+    match = re.fullmatch(r"([-+0-9.eE]+?)(meg|[fpnumkg])?", text.lower())
+    if not match:
+        raise SystemExit(f"not a number: {text}")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def read_netlist(path, name):
+    """Transistors, capacitors and resistors of one subcircuit, in netlist order."""
+    lines = []
+    for raw in open(path):
+        line = raw.split("$")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    ports = None
+    devices = {}
+    for line in lines:
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt" and words[1] == name:
+            ports = words[2:]
+            continue
+        if ports is None:
+            continue
+        if head == ".ends":
+            break
+        if not head.startswith("x"):
+            raise SystemExit(f"{path}: {words[0]} is not a kit device")
+        params = {w.split("=")[0].lower(): w.split("=")[1] for w in words if "=" in w}
+        nodes = [w for w in words[1:] if "=" not in w]
+        model = nodes.pop()
+        size = {key: number(value) * 1e6 for key, value in params.items() if key in ("w", "l")}
+        if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            if len(nodes) != 4 or not all(k in params for k in ("w", "l", "as", "ad", "ps", "pd")):
+                raise SystemExit(f"{path}: {words[0]} needs d g s b, w, l and junction areas")
+            ng = int(params.get("ng", "1"))
+            devices[words[0]] = (model[-4], *nodes, size["w"], size["l"], ng)
+        elif model == "cap_cmim" and len(nodes) == 2:
+            devices[words[0]] = ("cmim", *nodes, size["w"], size["l"])
+        elif model == "rppd" and len(nodes) == 3:
+            devices[words[0]] = ("rppd", *nodes[:2], size["w"], size["l"])
+        else:
+            raise SystemExit(f"{path}: {words[0]} ({model}) cannot be drawn")
+    if ports is None:
+        raise SystemExit(f"{path}: no subcircuit {name}")
+    return ports, devices
+
+
+# common-centroid arrays
+
+def unit_of(device):
+    _, _, _, _, _, width, length, ng = device
+    return (snap(width / ng), length)
+
+
+def spread(counts):
+    """Order in which the devices take their pairs, each spread evenly over the sequence."""
+    taken = {name: 0 for name in counts}
+    order = []
+    for _ in range(sum(counts.values())):
+        name = min((n for n in counts if taken[n] < counts[n]), key=lambda n: ((taken[n] + 0.5) / counts[n], n))
+        taken[name] += 1
+        order.append(name)
+    return order
+
+
+def centroid_grid(counts, rows, dummy):
+    """Point-symmetric grid of units: a device's units sit in mirrored pairs about the grid centre."""
+    columns = math.ceil(sum(counts.values()) / rows)
+    size = rows * columns
+    counts = dict(counts)
+    if size > sum(counts.values()):
+        counts[dummy] = size - sum(counts.values())
+    grid = [None] * size
+    pairs = list(range(size // 2))
+    singles = sorted((name for name in counts if counts[name] % 2), key=lambda n: (n != dummy, counts[n], n))
+    if size % 2:
+        centre = singles[0]
+        grid[size // 2] = centre
+        singles.remove(centre)
+
+    # odd units share the pairs nearest the centre, smallest devices first
+    for k in range(0, len(singles), 2):
+        index = pairs.pop()
+        grid[index] = singles[k]
+        grid[size - 1 - index] = singles[k + 1]
+
+    # padding takes the corners, the rest take turns
+    halves = {name: count // 2 for name, count in counts.items() if count // 2}
+    if dummy in halves:
+        for _ in range(halves.pop(dummy)):
+            index = pairs.pop(0)
+            grid[index] = grid[size - 1 - index] = dummy
+    for index, name in zip(pairs, spread(halves)):
+        grid[index] = grid[size - 1 - index] = name
+    return [grid[r * columns:(r + 1) * columns] for r in range(rows)]
+
+
+def centroid_error(grid, name):
+    places = [(r, c) for r, line in enumerate(grid) for c, unit in enumerate(line) if unit == name]
+    rows, columns = len(grid), len(grid[0])
+    return (abs(sum(p[0] for p in places) / len(places) - (rows - 1) / 2),
+            abs(sum(p[1] for p in places) / len(places) - (columns - 1) / 2))
+
+
+def array_rows(devices, kind, gates):
+    members = {name: d for name, d in devices.items() if d[0] == kind and d[2] in gates}
+    if not members:
+        raise SystemExit(f"no {kind}mos with its gate on {' or '.join(gates)}")
+
+    # the unit with the most gate area sets the array, other sizes go to plain rows
+    area = {}
+    for name, device in members.items():
+        unit = unit_of(device)
+        area[unit] = area.get(unit, 0.0) + device[5] * device[6]
+    unit = max(area, key=area.get)
+    members = {name: d for name, d in members.items() if unit_of(d) == unit}
+    bulks = {d[4] for d in members.values()}
+    if len(bulks) != 1:
+        raise SystemExit(f"array on {gates} spans bulks {bulks}")
+    bulk = bulks.pop()
+
+    # rows chosen for a near-square array with little padding
+    counts = {name: d[7] for name, d in members.items()}
+    total = sum(counts.values())
+    nets = 2 + len({d[1] for d in members.values()} | {d[3] for d in members.values()})
+    pitch = unit[1] + 1.6
+    height = unit[0] + TRACK_PITCH * nets + 3.5
+    best = min(range(1, 9), key=lambda r: max((math.ceil(total / r) + 2) * pitch, r * height)
+               + (r * math.ceil(total / r) - total) * pitch)
+    dummy = f"dummy_{kind}_{'_'.join(gates)}"
+    grid = centroid_grid(counts, best, dummy)
+    devices[dummy] = (kind, bulk, bulk, bulk, bulk, unit[0], unit[1], 1)
+    worst = max(max(centroid_error(grid, name)) for name in counts)
+    rows = [(kind, bulk, [(dummy, 1)] + [(name, 1) for name in line] + [(dummy, 1)]) for line in grid]
+    return rows, worst, set(members)
+
+
+def plain_rows(devices, names, ports):
+    """Other devices in netlist order, a row for each kind and bulk, wrapped at ROW_LENGTH.
+
+    Devices that share a drain on a signal port get rows of their own, which keeps the
+    port nets (the pump source nodes above all) short.
+    """
+    drains = {}
+    for name in names:
+        drain = devices[name][1]
+        if drain in ports and drain not in ("VDD", "VSS"):
+            drains[drain] = drains.get(drain, 0) + 1
+    groups = {}
+    for name in names:
+        kind, drain, _, _, bulk = devices[name][:5]
+        groups.setdefault((kind, bulk, drain if drains.get(drain, 0) > 1 else ""), []).append(name)
+    rows = []
+    for (kind, bulk, _), members in sorted(groups.items(), key=lambda item: (item[0][0], item[0][2] != "")):
+        row = []
+        length = 0.0
+        for name in members:
+            _, _, _, _, _, width, gate, ng = devices[name]
+            extent = ng * (gate + 0.6) + UNIT_GAP
+            if row and length + extent > ROW_LENGTH:
+                rows.append((kind, bulk, row))
+                row = []
+                length = 0.0
+            row.append((name, ng))
+            length += extent
+        rows.append((kind, bulk, row))
+    return rows
+
+
+# drawing
 
 class Drawing:
     def __init__(self, layout, name, devices, ports):
@@ -229,11 +257,12 @@ class Drawing:
     def square(self, layer, x, y, size):
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
-    def place(self, pcell, params, x, y):
+    def place(self, pcell, params, x, y, mirror=False):
         variant = self.layout.create_cell(pcell, "SG13_dev", params)
         if variant is None:
             raise SystemExit(f"no PCell {pcell} in SG13_dev")
-        self.cell.insert(db.DCellInstArray(variant.cell_index(), db.DTrans(db.DVector(snap(x), snap(y)))))
+        turn = db.DTrans.M90 if mirror else db.DTrans.R0
+        self.cell.insert(db.DCellInstArray(variant.cell_index(), db.DTrans(turn, db.DVector(snap(x), snap(y)))))
         return variant
 
     def shapes_of(self, variant, layer):
@@ -242,7 +271,6 @@ class Drawing:
                        box.right * self.layout.dbu, box.top * self.layout.dbu)
                       for box in (polygon.bbox() for polygon in region.each()))
 
-    # metal1 to metal2 at a track
     def via1(self, x, y):
         self.box(METAL1, x - 0.105, y - 0.145, x + 0.105, y + 0.145)
         self.square(VIA1, x, y, 0.19)
@@ -265,7 +293,7 @@ class Drawing:
     def connect(self, net, channel, x, y):
         self.tracks.setdefault(net, []).append((channel, x, y))
 
-    # one row of transistor units over its channel of metal2 tracks
+    # one row of transistor units over its own channel of metal2 tracks
     def row(self, kind, bulk, units, y_base, x_base=0.0):
         channel = len(self.row_boxes)
         nets = [bulk]
@@ -287,7 +315,7 @@ class Drawing:
                                  {"w": f"{snap(finger * fingers)}u", "l": f"{length}u", "ng": fingers}, x, y_device)
             self.fingers[name] = self.fingers.get(name, 0) + fingers
             strips = [s for s in self.shapes_of(variant, METAL1) if s[3] - s[1] > finger * 0.9]
-            gates = [g for g in self.shapes_of(variant, GATPOLY)]
+            gates = self.shapes_of(variant, GATPOLY)
             if len(strips) != fingers + 1 or len(gates) != fingers:
                 raise SystemExit(f"{name}: unexpected PCell geometry")
 
@@ -302,10 +330,8 @@ class Drawing:
 
             # gate bar over the fingers, dropped on the left
             w_top = y_device + finger
-            first = x + gates[0][0]
-            last = x + gates[-1][2]
-            self.box(GATPOLY, first, w_top + 0.12, last, w_top + 0.42)
             centres = [x + (g[0] + g[2]) / 2 for g in gates]
+            self.box(GATPOLY, x + gates[0][0], w_top + 0.12, x + gates[-1][2], w_top + 0.42)
             self.box(GATPOLY, centres[0] - 0.15, w_top + 0.12, centres[-1] + 0.15, w_top + 0.42)
             for xc in centres:
                 self.square(CONT, xc, w_top + 0.27, 0.16)
@@ -317,7 +343,7 @@ class Drawing:
             top = max(top, w_top + 0.42)
             x += strips[-1][2] + 0.07 + UNIT_GAP
 
-        # guard ring
+        # guard ring, tied to the bulk track
         inner = (x_base + RING_WIDTH, y_base + RING_WIDTH, x - UNIT_GAP + RING_CLEAR, top + RING_CLEAR)
         outer = (x_base, y_base, inner[2] + RING_WIDTH, inner[3] + RING_WIDTH)
         self.ring(kind, inner, outer)
@@ -356,27 +382,32 @@ class Drawing:
             else:
                 self.square(CONT, (x0 + x1) / 2, y0 + start + 0.4 * k, 0.16)
 
-    # metal-insulator-metal capacitor with both plates on metal4 pads at its left
+    # mim capacitor with both plates on metal4 pads at its right, towards the risers
     def cmim(self, plus, minus, width, length, x, y):
-        self.place("cmim", {"w": f"{width}u", "l": f"{length}u"}, x + 4.0, y + 1.0)
-        pad_minus = (x + 1.5, y + 1.0 + length / 2 - 3.0)
-        pad_plus = (x + 1.5, y + 1.0 + length / 2 + 3.0)
+        span = 4.0 + width + 0.6
+
+        def at(offset):
+            return x + span - offset
+
+        self.place("cmim", {"w": f"{width}u", "l": f"{length}u"}, at(4.0), y + 1.0, mirror=True)
+        pad_minus = (at(1.5), y + 1.0 + length / 2 - 3.0)
+        pad_plus = (at(1.5), y + 1.0 + length / 2 + 3.0)
 
         # bottom plate
-        self.box(METAL5, pad_minus[0] - 0.6, pad_minus[1] - 0.6, x + 4.0, pad_minus[1] + 0.6)
+        self.box(METAL5, at(0.9), pad_minus[1] - 0.6, at(4.0), pad_minus[1] + 0.6)
         self.square(VIA4, *pad_minus, 0.19)
         self.square(METAL4, *pad_minus, 0.6)
 
         # top plate through an island of metal5
-        self.box(TOPMETAL1, pad_plus[0] - 1.0, pad_plus[1] - 1.0, x + 4.5, pad_plus[1] + 1.0)
+        self.box(TOPMETAL1, at(0.5), pad_plus[1] - 1.0, at(4.5), pad_plus[1] + 1.0)
         self.square(TOPVIA1, *pad_plus, 0.42)
         self.square(METAL5, *pad_plus, 0.8)
         self.square(VIA4, *pad_plus, 0.19)
         self.square(METAL4, *pad_plus, 0.6)
         self.links += [(minus, *pad_minus), (plus, *pad_plus)]
-        return (x, y, x + 4.0 + width + 0.6, y + 2.0 + length)
+        return (x, y, x + span, y + 2.0 + length)
 
-    # poly resistor with its two ends on metal4 pads
+    # poly resistor with both ends on metal4 pads
     def rppd(self, end_a, end_b, width, length, x, y):
         variant = self.place("rppd", {"w": f"{width}u", "l": f"{length}u", "b": 0}, x + 1.0, y + 1.0)
         pads = self.shapes_of(variant, METAL1)
@@ -391,10 +422,12 @@ class Drawing:
         bbox = variant.dbbox()
         return (x, y, x + 1.0 + bbox.right + 1.0, y + 1.0 + bbox.top + 1.0)
 
-    # risers on metal3 join the channels, the blocks and the port labels
+    # metal3 risers join the channels, the blocks and the port labels
     def columns(self, x_start, block_nets):
         nets = []
-        for net, points in self.tracks.items():
+        signals = [net for net in self.tracks if net in self.ports and net not in ("VDD", "VSS")]
+        for net in signals + [net for net in self.tracks if net not in signals]:
+            points = self.tracks[net]
             channels = {p[0] for p in points}
             if len(channels) > 1 or net in self.ports or net in block_nets:
                 nets.append(net)
@@ -440,70 +473,77 @@ class Drawing:
         self.cell.shapes(self.layout.layer(*text)).insert(db.DText(net, db.DTrans(db.DVector(snap(x), snap(y)))))
 
 
-def draw_cell(layout, name, devices, rows, blocks, ports):
+def draw_cell(layout, name, netlist):
+    ports, parts = read_netlist(netlist, name)
+    devices = {key: value for key, value in parts.items() if value[0] in ("n", "p")}
+    blocks = [(key, *value) for key, value in parts.items() if value[0] not in ("n", "p")]
+
+    # arrays first, then the other devices
+    rows = []
+    placed = set()
+    for kind, gates in PLANS[name]:
+        array, worst, members = array_rows(devices, kind, gates)
+        rows += array
+        placed |= members
+        print(f"{name}: {kind}mos array on {'/'.join(gates)}, {len(array)} rows of {len(array[0][2])} units, "
+              f"centroids within {worst:.2f} unit of the centre")
+    arrays = len(rows)
+    others = [key for key in devices if key not in placed and not key.startswith("dummy_")]
+    rows += plain_rows(devices, others, ports)
+
+    # rows end flush at the riser columns, which keeps the tracks short
+    scratch = Drawing(db.Layout(), name, devices, ports)
+    widths = [scratch.row(kind, bulk, units, 0.0)[2] for kind, bulk, units in rows]
+    right = max(widths)
     drawing = Drawing(layout, name, devices, ports)
-
-    # rows of transistors, bottom up
     y = 0.0
-    right = 0.0
-    for kind, bulk, units in rows:
-        box = drawing.row(kind, bulk, units, y)
+    array_top = -math.inf
+    for index, ((kind, bulk, units), width) in enumerate(zip(rows, widths)):
+        box = drawing.row(kind, bulk, units, y, right - width)
         y = box[3] + ROW_GAP
-        right = max(right, box[2])
+        if index < arrays:
+            array_top = box[3]
+    top = y - ROW_GAP
+    for key, device in devices.items():
+        if not key.startswith("dummy_") and drawing.fingers.get(key, 0) != device[7]:
+            raise SystemExit(f"{key}: {drawing.fingers.get(key, 0)} fingers drawn, {device[7]} in the netlist")
 
-    for name, device in devices.items():
-        if drawing.fingers.get(name, 0) != device[7]:
-            raise SystemExit(f"{name}: {drawing.fingers.get(name, 0)} fingers drawn, {device[7]} in the table")
-
-    # blocks beside the riser columns
-    block_nets = [net for block in blocks for net in block[2]]
+    # capacitors over the plain rows at the top, clear of the matched arrays
+    block_nets = [net for block in blocks for net in block[2:4]]
     x_blocks = drawing.columns(right + 2.0, block_nets) + 2.0
-    y = 0.0
-    for name, kind, (plus, minus), width, length in blocks:
+    y = top
+    for _, kind, plus, minus, width, length in blocks:
         if kind == "cmim":
-            box = drawing.cmim(plus, minus, width, length, x_blocks, y)
-        else:
+            y -= length + 2.0
+            if y < array_top:
+                raise SystemExit(f"{name}: the capacitors reach down over the matched arrays")
+            drawing.cmim(plus, minus, width, length, right - 1.0 - (width + 4.6), y)
+            y -= 2.0
+
+    # resistors beside the riser columns
+    y = 0.0
+    for _, kind, plus, minus, width, length in blocks:
+        if kind == "rppd":
             box = drawing.rppd(plus, minus, width, length, x_blocks, y)
-        y = box[3] + 2.0
+            y = box[3] + 2.0
+
+    # links cross the riser columns on metal4, each at its own height
+    heights = sorted((link[2], link[0]) for link in drawing.links)
+    for (low, net_low), (high, net_high) in zip(heights, heights[1:]):
+        if high - low < 0.6 and net_low != net_high:
+            raise SystemExit(f"{name}: links of {net_low} and {net_high} too close at y = {low:.2f}")
     drawing.risers()
     return drawing.cell
-
-
-def array_rows(kind, bulk, pattern, units, dummy):
-    """Rows of one-finger units from a letter map; paired devices (suffix 1 and 2) take turns."""
-    turns = {}
-    rows = []
-    for line in pattern:
-        row = [(dummy, 1)]
-        for letter in line:
-            name = units[letter]
-            if name.endswith(("_low", "_high")):
-                count = turns.get(name, 0)
-                turns[name] = count + 1
-                name = f"{name}{1 + count % 2}"
-            row.append((name, 1))
-        row.append((dummy, 1))
-        rows.append((kind, bulk, row))
-    return rows
-
-
-MIRROR_ROWS += array_rows("n", "VSS", NMOS_ARRAY, NMOS_UNITS, "dummy_leg_n")
-MIRROR_ROWS += array_rows("p", "VDD", PMOS_ARRAY, PMOS_UNITS, "dummy_leg_p")
 
 
 def main():
     out = sys.argv[1] if len(sys.argv) > 1 else "build/layout"
     os.makedirs(out, exist_ok=True)
-    cells = {
-        "chasp_pump": (PUMP_DEVICES, PUMP_ROWS, PUMP_BLOCKS, PUMP_PORTS),
-        # "chasp_mirror": (MIRROR_DEVICES, MIRROR_ROWS, MIRROR_BLOCKS, MIRROR_PORTS),
-        "chasp_buf": (BUF_DEVICES, BUF_ROWS, BUF_BLOCKS, BUF_PORTS),
-    }
-    for name, (devices, rows, blocks, ports) in cells.items():
+    for name in PLANS:
         layout = db.Layout()
         layout.technology_name = "sg13g2"
         layout.dbu = 0.001
-        cell = draw_cell(layout, name, devices, rows, blocks, ports)
+        cell = draw_cell(layout, name, os.path.join(ROOT, "netlist", f"{name}.sp"))
         layout.write(os.path.join(out, f"{name}.gds"))
         box = cell.dbbox()
         print(f"{name}: {box.width():.2f} x {box.height():.2f} um")

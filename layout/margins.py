@@ -14,14 +14,15 @@ LU_B_UM = 20.0
 LU_B_TOLERANCE_UM = 0.001
 SEARCH_UM = 2.0
 
-# layer, name, wider than, parallel run above, space (um)
+# rule, layer, name, wider than, parallel run above, space (um)
 WIDE_RULES = [
-    ((8, 0), "Metal1", 0.3, 1.0, 0.22),
-    ((8, 0), "Metal1", 10.0, 10.0, 0.6),
+    ("M1.e", (8, 0), "Metal1", 0.3, 1.0, 0.22),
+    ("M1.f", (8, 0), "Metal1", 10.0, 10.0, 0.6),
 ]
-for _number, _name in [(10, "Metal2"), (30, "Metal3"), (50, "Metal4"), (67, "Metal5")]:
-    WIDE_RULES += [((_number, 0), _name, 0.39, 1.0, 0.24), ((_number, 0), _name, 10.0, 10.0, 0.6)]
-WIDE_RULES.append(((134, 0), "TopMetal2", 5.0, 50.0, 5.0))
+for _number, _name in [(2, 10), (3, 30), (4, 50), (5, 67)]:
+    WIDE_RULES += [(f"M{_number}.e", (_name, 0), f"Metal{_number}", 0.39, 1.0, 0.24),
+                   (f"M{_number}.f", (_name, 0), f"Metal{_number}", 10.0, 10.0, 0.6)]
+WIDE_RULES.append(("TM2.bR", (134, 0), "TopMetal2", 5.0, 50.0, 5.0))
 
 
 class MarginError(Exception):
@@ -125,11 +126,13 @@ def lu_b(layout, top, name):
 
 
 def wide_spacing(layout, top, name):
+    """Smallest margin of each wide-line rule in one cell, None where no line comes near."""
     if region(layout, top, METAL1).is_empty():
         raise MarginError(f"{name}: no Metal1")
     dbu = layout.dbu
-    found = []
-    for layer, label, width, run, space in WIDE_RULES:
+    found = {}
+    for rule, layer, _, width, run, space in WIDE_RULES:
+        found[rule] = None
         metal = region(layout, top, layer)
         if metal.is_empty():
             continue
@@ -145,8 +148,10 @@ def wide_spacing(layout, top, name):
             if distance <= 0:
                 continue
             centre = pair.bbox().center()
-            found.append((distance - space, label, width, space, centre.x * dbu, centre.y * dbu))
-    return min(found) if found else None
+            margin = (distance - space, centre.x * dbu, centre.y * dbu)
+            if found[rule] is None or margin < found[rule]:
+                found[rule] = margin
+    return found
 
 
 def main(argv):
@@ -154,7 +159,7 @@ def main(argv):
         print("usage: margins.py CELL.gds ...", file=sys.stderr)
         return 2
     lu_worst = None
-    spacing_worst = None
+    rules = {rule: None for rule, *_ in WIDE_RULES}
     try:
         for path in argv:
             layout, top = read(path)
@@ -165,28 +170,36 @@ def main(argv):
                 print(f"{name}: N+ at most {distance:.3f} um from a substrate tie, at ({x:.3f}, {y:.3f})")
                 if lu_worst is None or distance > lu_worst[0]:
                     lu_worst = (distance, name, x, y)
-            spacing = wide_spacing(layout, top, name)
-            if spacing is not None:
-                margin, label, width, space, x, y = spacing
-                print(f"{name}: {margin:.3f} um above the {label} space of {space} um beside lines "
-                      f"wider than {width} um, at ({x:.3f}, {y:.3f})")
-                if spacing_worst is None or margin < spacing_worst[0]:
-                    spacing_worst = (margin, name, x, y)
+            for rule, margin in wide_spacing(layout, top, name).items():
+                if margin is not None and (rules[rule] is None or margin[0] < rules[rule][0]):
+                    rules[rule] = (margin[0], name, margin[1], margin[2])
     except MarginError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     if lu_worst is None:
         print("error: no N+ area outside NWell in any cell", file=sys.stderr)
         return 1
+
+    # smallest margin of each rule
     lu_margin = LU_B_UM - lu_worst[0]
+    print(f"LU.b (N+ within {LU_B_UM} um of a substrate tie): margin {lu_margin:.3f} um "
+          f"at {lu_worst[1]} ({lu_worst[2]:.3f}, {lu_worst[3]:.3f})")
+    for rule, _, label, width, run, space in WIDE_RULES:
+        text = f"{rule} ({label} {space} um beside lines wider than {width} um over a run above {run} um):"
+        if rules[rule] is None:
+            print(f"{text} no line within {SEARCH_UM} um of the space")
+        else:
+            margin, name, x, y = rules[rule]
+            print(f"{text} margin {margin:.3f} um at {name} ({x:.3f}, {y:.3f})")
+
     print(f"lu_b_margin_um = {lu_margin:.3f} at {lu_worst[1]} ({lu_worst[2]:.3f}, {lu_worst[3]:.3f})")
-    if spacing_worst is None:
+    measured = [(value, rule) for rule, value in rules.items() if value is not None]
+    if not measured:
         spacing_margin = SEARCH_UM
-        print(f"wide_spacing_margin_um = {spacing_margin:.3f} (no line within {SEARCH_UM} um of a wide line)")
+        print(f"wide_spacing_margin_um = {spacing_margin:.3f} (no line within {SEARCH_UM} um of the space)")
     else:
-        spacing_margin = spacing_worst[0]
-        print(f"wide_spacing_margin_um = {spacing_margin:.3f} at {spacing_worst[1]} "
-              f"({spacing_worst[2]:.3f}, {spacing_worst[3]:.3f})")
+        (spacing_margin, name, x, y), rule = min(measured)
+        print(f"wide_spacing_margin_um = {spacing_margin:.3f} by {rule} at {name} ({x:.3f}, {y:.3f})")
     return 1 if lu_margin < 0 or spacing_margin < 0 else 0
 
 

@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 
@@ -198,3 +199,32 @@ def test_cell_without_metal1_fails(tmp_path):
 def test_no_arguments_fails():
     code, _, _ = run()
     assert code != 0
+
+
+def rule_lines(stdout):
+    found = {}
+    for line in stdout.splitlines():
+        match = re.match(r"^(\S+) \(.*\): margin (\S+) um at (\S+) \((\S+), (\S+)\)$", line)
+        if match:
+            found[match.group(1)] = (float(match.group(2)), match.group(3), float(match.group(4)),
+                                     float(match.group(5)))
+        elif ": no line within" in line:
+            found[line.split()[0]] = None
+    return found
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_each_rule_reports_its_own_margin_and_place(tmp_path, order):
+    # metal1 0.03 um above M1.e, metal2 0.06 um above M2.e between y = 1 and 1.3
+    shapes = [(METAL1, (20, 0, 25, 0.4)), (METAL1, (20, 0.65, 25, 0.81)),
+              (METAL2, (0, 0, 5, 1)), (METAL2, (0, 1.3, 5, 1.5))][::order]
+    code, figures, result = run(spacing_case(tmp_path / "rules.gds", shapes))
+    rules = rule_lines(result.stdout)
+    assert code == 0
+    assert rules["M1.e"][0] == pytest.approx(0.03, abs=1e-6)
+    margin, cell, x, y = rules["M2.e"]
+    assert cell == "case"
+    assert (margin, x, y) == pytest.approx((0.06, 2.5, 1.15), abs=1e-6)
+    assert rules["M3.e"] is None and rules["TM2.bR"] is None
+    assert figures["wide_spacing_margin_um"] == pytest.approx(0.03, abs=1e-6)
+    assert "by M1.e" in result.stdout
