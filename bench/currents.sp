@@ -1,13 +1,13 @@
 chasp up and down currents against the output voltage
 .include netlist/chasp.sp
 .include bench/stimulus.inc
-.param span=1 hold_up=1
+.param span=1 hold_up=1 vfirst=0.4 dum_hold=1e15 probe_p=0 probe_n=0
 
 * supply, reference and pins
 vdd vdd 0 {vdd}
 iref vdd iref 10u
-ven en 0 {vdd}
-vrange range 0 {span*vdd}
+xen en 0 bench_pin level=1 at=0 from=1
+xrange range 0 bench_pin level={span} at=0 from={span}
 
 * one edge on the held input, none on the other
 xref ref 0 bench_clock delay={hold_up > 0.5 ? 1n : 1u} period=4u
@@ -19,8 +19,16 @@ xdut ref fb iref range en out vdd 0 chasp
 * The first step is long because dum takes up to 100 ns to recover from the pump turning on
 * at ss_cold, and the current that the buffer's input pairs pass while dum moves reaches OUT.
 vsense out out_held 0
-vout out_held 0 pwl(0 0.4 150n 0.4 151n 0.45 200n 0.45 201n 0.5 250n 0.5 251n 0.55 300n 0.55
+vout out_held 0 pwl(0 {vfirst} 1n 0.4 150n 0.4 151n 0.45 200n 0.45 201n 0.5 250n 0.5 251n 0.55 300n 0.55
 + 301n 0.6 350n 0.6 351n 0.65 400n 0.65 401n 0.7 450n 0.7)
+
+* source-node capacitance
+* DUM is tied to 0.55 V only for the ac runs, through a resistor that is open otherwise, because the
+* steering switch that is on joins the source node to DUM, and the decap alone is no ac ground.
+vdum_hold dum_level 0 0.55
+rdum_hold xdut.dum dum_level {dum_hold}
+iprobe_p 0 xdut.src_p dc 0 ac {probe_p}
+iprobe_n 0 xdut.src_n dc 0 ac {probe_n}
 
 .option method=gear reltol=1e-4
 .control
@@ -45,5 +53,25 @@ foreach span 1 0
     destroy all
   end
 end
+
+* pump idle (no edge yet), high range, one node driven at a time
+alterparam span = 1
+alterparam vfirst = 0.55
+alterparam dum_hold = 1m
+alterparam probe_p = 1
+reset
+ac lin 1 10meg 10meg
+let src_p_ff = imag(1/v(xdut.src_p))/(2*pi*10e6)*1e15
+echo src_p_ff = $&src_p_ff
+set src_p_value = $&src_p_ff
+destroy all
+alterparam probe_p = 0
+alterparam probe_n = 1
+reset
+ac lin 1 10meg 10meg
+let src_n_ff = imag(1/v(xdut.src_n))/(2*pi*10e6)*1e15
+echo src_n_ff = $&src_n_ff
+let src_nodes_ff = $src_p_value + src_n_ff
+echo src_nodes_ff = $&src_nodes_ff
 .endc
 .end

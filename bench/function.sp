@@ -1,13 +1,12 @@
 chasp whole circuit pumping the reference loop filter
-.include netlist/chasp.sp
 .include netlist/chasp_lpf.sp
 .include bench/stimulus.inc
 
 * supply, reference and pins
 vdd vdd 0 {vdd}
 iref vdd iref 10u
-ven en 0 pwl(0 0 10n 0 10.03n {vdd})
-vrange range 0 {vdd}
+xen en 0 bench_pin level=1 at=10n from=0
+xrange range 0 bench_pin level=1 at=0 from=1
 
 * fb in phase, then 20 cycles lagging 100 ps and 20 leading 100 ps
 xref ref 0 bench_clock delay=1n
@@ -17,7 +16,15 @@ xfb_lead fb_lead 0 bench_clock delay=0.9n
 bfb fb_pick 0 v = time < 250.5n ? v(fb_phase) : (time < 290.5n ? v(fb_lag) : v(fb_lead))
 rfb fb_pick fb 250 $ output resistance of the driving gate
 
-xdut ref fb iref range en out vdd 0 chasp
+* the blocks of chasp, wired as in the top cell, with the leg currents sensed between mirror and pump
+xpfd ref fb en up_n dn_n vdd 0 chasp_pfd
+xdrv up_n dn_n gp_out gp_dum gn_out gn_dum vdd 0 chasp_drv
+xpump gp_out gp_dum gn_out gn_dum src_p_pump src_n_pump out dum vdd 0 chasp_pump
+vsense_up src_p src_p_pump 0
+vsense_down src_n_pump src_n 0
+xmirror iref range en src_p src_n dum ibuf vdd 0 chasp_mirror
+xbuf out dum dum ibuf en vdd 0 chasp_buf
+
 vsense out filter 0
 xlpf filter 0 chasp_lpf
 .ic v(filter)=0.55 v(xlpf.mid)=0.55
@@ -25,12 +32,27 @@ xlpf filter 0 chasp_lpf
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save vsense#branch
+save vsense#branch vsense_up#branch vsense_down#branch dum out
 tran 5p 331n
 unlet lagging leading
 meas tran lagging integ vsense#branch from=250n to=290n
 meas tran leading integ vsense#branch from=290n to=330n
 echo block 20 1e-10 $&lagging
 echo block 20 -1e-10 $&leading
+
+* enable settling, cycle by cycle from EN rising at 10 ns until the phase steps begin
+let dum_out = v(dum) - v(out)
+echo case enable 10e-9 100e-6
+let cycle = 5
+while cycle < 125
+  let from = 2n*cycle
+  let to = from + 2n
+  unlet q_up q_down offset
+  meas tran q_up integ vsense_up#branch from=$&from to=$&to
+  meas tran q_down integ vsense_down#branch from=$&from to=$&to
+  meas tran offset avg dum_out from=$&from to=$&to
+  echo cycle enable $&from $&to $&q_up $&q_down $&offset
+  let cycle = cycle + 1
+end
 .endc
 .end

@@ -6,10 +6,11 @@ chasp pump current after a RANGE toggle
 * supply, reference and pins
 vdd vdd 0 {vdd}
 iref vdd iref 10u
-ven en 0 {vdd}
+xen en 0 bench_pin level=1 at=0 from=1
 
 * RANGE up at a falling REF edge at 30 ns, down again at 70 ns
-vrange range 0 pwl(0 0 30n 0 30.03n {vdd} 70n {vdd} 70.03n 0)
+vrange range_raw 0 pwl(0 0 30n 0 30.03n {vdd} 70n {vdd} 70.03n 0)
+rrange range_raw range 250 $ output resistance of the driving gate
 
 xref ref 0 bench_clock delay=1n
 xfb fb 0 bench_clock delay={1n + lag}

@@ -10,5 +10,5 @@ xsn_out SRC_N GN_OUT OUT VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=
 xsn_dum SRC_N GN_DUM DUM VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ same as the out switch
 
 * dummy-node decap
-xc_dum DUM VSS cap_cmim w=51.6u l=51.6u $ about 4 pF, so dum moves less per pulse and the charge that its lag couples into OUT stays small
+xc_dum DUM VSS cap_cmim w=66u l=66u $ about 6.5 pF, over 50 times the larger source node, so dum moves little per pulse
 .ends chasp_pump
