@@ -33,7 +33,7 @@ margins: layout
 
 # full particle-swarm search of the pfd and drivers, then its widths into the netlists
 sizing:
-	$(PYTHON) -m sizing.pfd_drv --seed 1 --workers 3 --out runs/sizing
+	$(PYTHON) -m sizing.pfd_drv --seed 1 --workers 4 --out runs/sizing
 
 widths:
 	$(PYTHON) -m sizing.apply_widths runs/sizing/result.json

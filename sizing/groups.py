@@ -8,49 +8,52 @@ NETLISTS = {
 }
 GATE_LENGTH = 0.13
 DIFFUSION = 0.3
+GRID = 0.005
 
 # name, netlist, instances, lower and upper bound (um)
-# the up-only and down-only paths keep 2 um nmos and 4 um pmos for random timing.
-# the box is centred on a hand sizing that met every limit at tt, and the last
-# driver stages and the reset path may go past 10 um to keep full swing.
+# devices that set an edge of the up or down pulse keep 2 um nmos and 4 um pmos
+# for random timing. those that switch only at the falling input edge, the latch
+# and the shared reset path go down towards the kit minimum.
 GROUPS = [
     ("input_n", "chasp_pfd", ["xin_ref_n", "xin_fb_n"], 2.0, 5.0),
-    ("input_p", "chasp_pfd", ["xin_ref_p", "xin_fb_p"], 4.0, 10.0),
-    ("edge_n", "chasp_pfd", ["xa_up_n1", "xa_up_n2", "xa_dn_n1", "xa_dn_n2"], 2.0, 6.0),
-    ("edge_p", "chasp_pfd", ["xa_up_p1", "xa_up_p2", "xa_dn_p1", "xa_dn_p2"], 4.0, 12.0),
+    ("input_p", "chasp_pfd", ["xin_ref_p", "xin_fb_p"], 0.5, 10.0),
+    ("edge_p", "chasp_pfd", ["xa_up_p1", "xa_dn_p1"], 4.0, 10.0),
+    ("edge_n", "chasp_pfd", ["xa_up_n1", "xa_up_n2", "xa_dn_n1", "xa_dn_n2"], 0.5, 6.0),
+    ("feedback_p", "chasp_pfd", ["xa_up_p2", "xa_dn_p2"], 0.5, 10.0),
     ("latch_n", "chasp_pfd", ["xb_up_n1", "xb_up_n2", "xc_up_n1", "xc_up_n2",
                               "xb_dn_n1", "xb_dn_n2", "xc_dn_n1", "xc_dn_n2"], 1.0, 4.0),
     ("latch_p", "chasp_pfd", ["xb_up_p1", "xb_up_p2", "xc_up_p1", "xc_up_p2",
                               "xb_dn_p1", "xb_dn_p2", "xc_dn_p1", "xc_dn_p2"], 1.0, 4.0),
-    ("output_n", "chasp_pfd", ["xu_n1", "xu_n2", "xu_n3", "xd_n1", "xd_n2", "xd_n3"], 8.0, 16.0),
-    ("output_p", "chasp_pfd", ["xu_p1", "xu_p2", "xd_p1", "xd_p2"], 4.0, 8.0),
-    ("release_p", "chasp_pfd", ["xu_p3", "xd_p3"], 8.0, 20.0),
-    ("reset_n", "chasp_pfd", ["xr_n1", "xr_n2", "xr_n3", "xr_n4"], 8.0, 20.0),
+    ("output_n", "chasp_pfd", ["xu_n1", "xu_n2", "xu_n3", "xd_n1", "xd_n2", "xd_n3"], 2.0, 10.0),
+    ("hold_p", "chasp_pfd", ["xu_p1", "xu_p2", "xd_p1", "xd_p2"], 0.5, 8.0),
+    ("release_p", "chasp_pfd", ["xu_p3", "xd_p3"], 4.0, 10.0),
+    ("reset_n", "chasp_pfd", ["xr_n1", "xr_n2", "xr_n3", "xr_n4",
+                              "xr_n5", "xr_n6", "xr_n7", "xr_n8"], 1.0, 10.0),
     ("reset_p", "chasp_pfd", ["xr_p1", "xr_p2", "xr_p3", "xr_p4"], 0.5, 3.0),
-    ("delay_n", "chasp_pfd", ["xdl1_n"], 3.0, 8.0),
-    ("delay_p", "chasp_pfd", ["xdl1_p"], 6.0, 14.0),
-    ("rst_n", "chasp_pfd", ["xdl2_n"], 8.0, 20.0),
-    ("rst_p", "chasp_pfd", ["xdl2_p"], 3.0, 8.0),
-    ("up_in_n", "chasp_drv", ["xup_in_n"], 2.0, 4.0),
-    ("up_in_p", "chasp_drv", ["xup_in_p"], 4.0, 8.0),
-    ("up_mid_n", "chasp_drv", ["xup_mid_n"], 2.0, 5.0),
+    ("delay_n", "chasp_pfd", ["xdl1_n"], 0.5, 8.0),
+    ("delay_p", "chasp_pfd", ["xdl1_p"], 0.5, 10.0),
+    ("rst_n", "chasp_pfd", ["xdl2_n"], 1.0, 10.0),
+    ("rst_p", "chasp_pfd", ["xdl2_p"], 0.5, 8.0),
+    ("up_in_n", "chasp_drv", ["xup_in_n"], 2.0, 5.0),
+    ("up_in_p", "chasp_drv", ["xup_in_p"], 4.0, 10.0),
+    ("up_mid_n", "chasp_drv", ["xup_mid_n"], 2.0, 6.0),
     ("up_mid_p", "chasp_drv", ["xup_mid_p"], 4.0, 10.0),
-    ("up_tg_n", "chasp_drv", ["xup_tg_n"], 2.0, 4.0),
-    ("up_tg_p", "chasp_drv", ["xup_tg_p"], 4.0, 8.0),
-    ("up_pre_n", "chasp_drv", ["xup_pre_n"], 2.0, 5.0),
+    ("up_tg_n", "chasp_drv", ["xup_tg_n"], 2.0, 5.0),
+    ("up_tg_p", "chasp_drv", ["xup_tg_p"], 4.0, 10.0),
+    ("up_pre_n", "chasp_drv", ["xup_pre_n"], 2.0, 6.0),
     ("up_pre_p", "chasp_drv", ["xup_pre_p"], 4.0, 10.0),
-    ("gp_n", "chasp_drv", ["xgp_out_n", "xgp_dum_n"], 6.0, 16.0),
+    ("gp_n", "chasp_drv", ["xgp_out_n", "xgp_dum_n"], 2.0, 10.0),
     ("gp_p", "chasp_drv", ["xgp_out_p", "xgp_dum_p"], 4.0, 10.0),
     ("dn_in_n", "chasp_drv", ["xdn_in_n"], 2.0, 5.0),
-    ("dn_in_p", "chasp_drv", ["xdn_in_p"], 4.0, 12.0),
+    ("dn_in_p", "chasp_drv", ["xdn_in_p"], 4.0, 10.0),
     ("dn_mid_n", "chasp_drv", ["xdn_mid_n"], 2.0, 6.0),
-    ("dn_mid_p", "chasp_drv", ["xdn_mid_p"], 4.0, 12.0),
-    ("dn_tg_n", "chasp_drv", ["xdn_tg_n"], 2.0, 4.0),
-    ("dn_tg_p", "chasp_drv", ["xdn_tg_p"], 4.0, 8.0),
-    ("dn_pre_n", "chasp_drv", ["xdn_pre_n"], 2.0, 5.0),
+    ("dn_mid_p", "chasp_drv", ["xdn_mid_p"], 4.0, 10.0),
+    ("dn_tg_n", "chasp_drv", ["xdn_tg_n"], 2.0, 5.0),
+    ("dn_tg_p", "chasp_drv", ["xdn_tg_p"], 4.0, 10.0),
+    ("dn_pre_n", "chasp_drv", ["xdn_pre_n"], 2.0, 6.0),
     ("dn_pre_p", "chasp_drv", ["xdn_pre_p"], 4.0, 10.0),
     ("gn_n", "chasp_drv", ["xgn_out_n", "xgn_dum_n"], 2.0, 8.0),
-    ("gn_p", "chasp_drv", ["xgn_out_p", "xgn_dum_p"], 8.0, 18.0),
+    ("gn_p", "chasp_drv", ["xgn_out_p", "xgn_dum_p"], 4.0, 10.0),
 ]
 
 NAMES = [group[0] for group in GROUPS]
@@ -69,6 +72,15 @@ def instance_widths(widths):
         for instance in instances:
             table[instance] = width
     return table
+
+
+def snap(widths, grid=GRID):
+    """Widths on the kit's grid, kept inside the box."""
+    snapped = []
+    for width, lower, upper in zip(widths, LOWER, UPPER):
+        value = round(round(float(width) / grid) * grid, 3)
+        snapped.append(min(max(value, lower), upper))
+    return snapped
 
 
 def gate_area(widths):
