@@ -15,7 +15,7 @@ vgn_out gn_out 0 {pump < -0.5 ? vdd : 0}
 vgn_dum gn_dum 0 {pump < -0.5 ? 0 : vdd}
 
 xmirror iref vdd vdd src_p src_n dum ibuf vdd 0 chasp_mirror
-xpump gp_out gp_dum gn_out gn_dum src_p src_n out dum vdd 0 chasp_pump
+xpump gp_out gp_dum gn_out gn_dum src_p src_n out out dum vdd 0 chasp_pump
 vinp out inp 0
 xbuf inp inn dum ibuf vdd vdd 0 chasp_buf
 

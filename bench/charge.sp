@@ -14,14 +14,21 @@ xrange range 0 bench_pin level={span} at=0 from={span}
 xref ref 0 bench_clock delay={held > 0.5 ? (hold_up > 0.5 ? 1n : 1u) : 1n} period={held > 0.5 ? 4u : 2n}
 xfb fb 0 bench_clock delay={held > 0.5 ? (hold_up > 0.5 ? 1u : 1n) : 1n + lag} period={held > 0.5 ? 4u : 2n}
 
-xdut ref fb iref range en out vdd 0 chasp
+* the blocks of chasp, wired as in the top cell, with each output switch sensed on its own
+xpfd ref fb en up_n dn_n vdd 0 chasp_pfd
+xdrv up_n dn_n gp_out gp_dum gn_out gn_dum vdd 0 chasp_drv
+xpump gp_out gp_dum gn_out gn_dum src_p src_n out_up out_dn dum vdd 0 chasp_pump
+vsense_up out_up out 0
+vsense_dn out_dn out 0
+xmirror iref range en src_p src_n dum ibuf vdd 0 chasp_mirror
+xbuf out dum dum ibuf en vdd 0 chasp_buf
 vsense out out_held 0
 vout out_held 0 0.55
 
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save vsense#branch xdut.gp_out xdut.gn_out vdd
+save vsense#branch vsense_up#branch vsense_dn#branch gp_out gn_out vdd
 foreach span 1 0
 
   * pump's own dc current at 0.55 V, up then down
@@ -44,16 +51,21 @@ foreach span 1 0
     reset
     tran 5p 42n 39.9n
     let half = v(vdd)[0]/2
-    unlet q up_fall up_rise dn_rise dn_fall
+    unlet q q_up q_dn up_fall up_rise dn_rise dn_fall
     meas tran q integ vsense#branch from=40n to=42n
-    meas tran up_fall when xdut.gp_out=$&half fall=1 td=40.5n
-    meas tran up_rise when xdut.gp_out=$&half rise=1 td=40.5n
-    meas tran dn_rise when xdut.gn_out=$&half rise=1 td=40.5n
-    meas tran dn_fall when xdut.gn_out=$&half fall=1 td=40.5n
+    meas tran q_up integ vsense_up#branch from=40n to=42n
+    meas tran q_dn integ vsense_dn#branch from=40n to=42n
+    meas tran up_fall when gp_out=$&half fall=1 td=40.5n
+    meas tran up_rise when gp_out=$&half rise=1 td=40.5n
+    meas tran dn_rise when gn_out=$&half rise=1 td=40.5n
+    meas tran dn_fall when gn_out=$&half fall=1 td=40.5n
     let up_on = up_rise - up_fall
     let dn_on = dn_fall - dn_rise
     echo charge $span $lag $&q
     echo ontime $span $lag $&up_on $&dn_on
+    * charge through each output switch: up into OUT, down out of it
+    let q_dn_out = -q_dn
+    echo switch $span $lag $&q_up $&q_dn_out
     destroy all
   end
 end

@@ -19,7 +19,7 @@ rfb fb_pick fb 250 $ output resistance of the driving gate
 * the blocks of chasp, wired as in the top cell, with the leg currents sensed between mirror and pump
 xpfd ref fb en up_n dn_n vdd 0 chasp_pfd
 xdrv up_n dn_n gp_out gp_dum gn_out gn_dum vdd 0 chasp_drv
-xpump gp_out gp_dum gn_out gn_dum src_p_pump src_n_pump out dum vdd 0 chasp_pump
+xpump gp_out gp_dum gn_out gn_dum src_p_pump src_n_pump out out dum vdd 0 chasp_pump
 vsense_up src_p src_p_pump 0
 vsense_down src_n_pump src_n 0
 xmirror iref range en src_p src_n dum ibuf vdd 0 chasp_mirror

@@ -11,6 +11,7 @@ HIGH_RANGE_A = 100e-6
 LOW_RANGE_A = 25e-6
 CHARGE_FLOOR_C = 0.3 * FEMTO
 SETTLE_BAND = 0.02
+SWITCH_SUM_TOLERANCE_C = 0.1 * FEMTO
 
 
 class MeasureError(Exception):
@@ -103,6 +104,25 @@ def on_time_step_ps(rows):
         if abs(step) > abs(worst):
             worst = step
     return worst
+
+
+def switch_charges_agree(points, switches):
+    """points: (phase error s, net charge C); switches: (phase error s, charge in through the up
+    switch C, charge out through the down switch C). Each point needs its switch line, and the two
+    switch charges must net to the charge sensed at OUT."""
+    net = by_error(points)
+    split = {}
+    for error, q_up, q_down in switches:
+        key = round(error / PICO, 6)
+        if key in split:
+            raise MeasureError(f"switch charges at {key} ps appear twice")
+        split[key] = q_up - q_down
+    for key, charge in net.items():
+        if key not in split:
+            raise MeasureError(f"no switch charges at {key:g} ps")
+        if abs(split[key] - charge) > max(0.02 * abs(charge), SWITCH_SUM_TOLERANCE_C):
+            raise MeasureError(f"switch charges at {key:g} ps net to {split[key] / FEMTO:.3g} fC, "
+                               f"OUT takes {charge / FEMTO:.3g} fC")
 
 
 # static phase offset
@@ -228,10 +248,13 @@ def figures(bench, text):
         rows = samples(text, "charge", 3)
         currents_dc = samples(text, "dc", 3)
         on_times = samples(text, "ontime", 4)
+        switches = samples(text, "switch", 4)
         result = {}
         for span, name in ((1, "high"), (0, "low")):
             icp = dc_current([(hold, current) for s, hold, current in currents_dc if int(s) == span])
             points = [(error, charge) for s, error, charge in rows if int(s) == span]
+            switch_charges_agree(points, [(error, q_up, q_down) for s, error, q_up, q_down in switches
+                                          if int(s) == span])
             result[f"error_ratio_{name}"] = charge_error_ratio(points, icp)
             result[f"icp_{name}_ua"] = icp * 1e6
             result[f"on_step_{name}_ps"] = on_time_step_ps(

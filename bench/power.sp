@@ -16,7 +16,7 @@ xfb fb 0 bench_clock delay=1n
 * the blocks of chasp, wired as in the top cell, with the pfd and drivers on their own supply
 xpfd ref fb en up_n dn_n vdig 0 chasp_pfd
 xdrv up_n dn_n gp_out gp_dum gn_out gn_dum vdig 0 chasp_drv
-xpump gp_out gp_dum gn_out gn_dum src_p src_n out dum vdd 0 chasp_pump
+xpump gp_out gp_dum gn_out gn_dum src_p src_n out out dum vdd 0 chasp_pump
 xmirror iref range en src_p src_n dum ibuf vdd 0 chasp_mirror
 xbuf out dum dum ibuf en vdd 0 chasp_buf
 

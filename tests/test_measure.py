@@ -225,6 +225,28 @@ def test_overlap_swapped_edges_fail():
         measure.overlap_ps([(1.08e-9, 1.07e-9, 1.00e-9, 1.01e-9)])
 
 
+# charge through each output switch
+
+def test_switch_charges_that_net_to_the_point_pass():
+    points = linear(100 * UA)
+    switches = [(e, 5 * FC + max(q, 0.0), 5 * FC + max(-q, 0.0)) for e, q in points]
+    measure.switch_charges_agree(points, switches)
+
+
+def test_switch_charges_with_a_swapped_sign_fail():
+    points = linear(100 * UA)
+    switches = [(e, 5 * FC + max(-q, 0.0), 5 * FC + max(q, 0.0)) for e, q in points]
+    with pytest.raises(MeasureError):
+        measure.switch_charges_agree(points, switches)
+
+
+def test_switch_charges_missing_a_point_fail():
+    points = linear(100 * UA)
+    switches = [(e, max(q, 0.0), max(-q, 0.0)) for e, q in points if e != 0.0]
+    with pytest.raises(MeasureError):
+        measure.switch_charges_agree(points, switches)
+
+
 # log reading
 
 def test_garbled_and_missing_lines_fail():
