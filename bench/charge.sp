@@ -49,12 +49,14 @@ foreach span 1 0
   foreach lag 0 1e-11 -1e-11 2e-11 -2e-11 5e-11 -5e-11 1e-10 -1e-10 2e-10 -2e-10 4e-10 -4e-10
     alterparam lag = $lag
     reset
-    tran 5p 42n 39.9n
+    * The measured cycle starts 0.5 ns before the REF edge at 41 ns, so that a pulse 400 ps late
+    * still ends inside it at ss_cold and none of the previous cycle's pulses reaches into it.
+    tran 5p 42.5n 40.4n
     let half = v(vdd)[0]/2
     unlet q q_up q_dn up_fall up_rise dn_rise dn_fall
-    meas tran q integ vsense#branch from=40n to=42n
-    meas tran q_up integ vsense_up#branch from=40n to=42n
-    meas tran q_dn integ vsense_dn#branch from=40n to=42n
+    meas tran q integ vsense#branch from=40.5n to=42.5n
+    meas tran q_up integ vsense_up#branch from=40.5n to=42.5n
+    meas tran q_dn integ vsense_dn#branch from=40.5n to=42.5n
     meas tran up_fall when gp_out=$&half fall=1 td=40.5n
     meas tran up_rise when gp_out=$&half rise=1 td=40.5n
     meas tran dn_rise when gn_out=$&half rise=1 td=40.5n

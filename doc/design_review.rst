@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, by reviewers who had only the specification and the plan and worked concrete cases through it by hand. A second reading of the plan added case S1, the first simulations of the whole circuit revised two budgets (V1, V2), and a review of the first build at tt traced its missed rows to causes D1 to D9. Every finding below was accepted and fixed in the architecture, and none eases a limit of the specification. The last column names the row, test or run that covers each finding, and says plainly where that part is not built yet.
+The plan was reviewed against the specification before design work began, with concrete cases worked through it by hand (R1 to R13). A second reading of the plan added case S1, the first simulations of the whole circuit revised two budgets (V1, V2), and a review of the first build at tt traced its missed rows to causes D1 to D9. The second build and its drawn core revised three more budgets (V3 to V5). Every finding below was accepted, and none eases a limit of the specification. The last column names the row, test or run that covers each finding, and says plainly where that part is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -71,7 +71,7 @@ The plan was reviewed before design work began, by reviewers who had only the sp
      - Two extra delay stages add about 30 ps to a 60 ps overlap and stay under 150 ps, so the planted reset fault would pass.
      - medium
      - The planted fault loads the reset delay chain with four times its capacitance, which exceeds 150 ps at every corner and moves the model's reset width.
-     - the reset fault entry (not built yet)
+     - the planted reset-delay fault of the sign-off, which reset_width catches; its effect on the model's reset width waits for the model (not built yet)
    * - R13
      - Inertia 0.9 with cognitive and social weights of 2.0 lies outside the stable region of the update, so particles pile up on the walls and the grid test passes by luck.
      - minor
@@ -92,6 +92,21 @@ The plan was reviewed before design work began, by reviewers who had only the sp
      - medium
      - The switches are 16 um and 10 um. Their drop exceeds 50 mV, but the leg and its cascode stay in saturation, and the currents stay flat to 0.7 V (up) and 0.4 V (down) at ss_cold.
      - mismatch and range rows at every corner
+   * - V3
+     - The plan gave the drawn core (pump, mirror bank and buffer) about 100 by 100 um. Drawn with legs of at least 90 and 40 um2 in common-centroid arrays with dummies at both ends, the 6.5 pF DUM decap, the 1 pF cascode-bias decaps and the buffer's bottom sources, the three cells take about 66,000 um2 (pump 81 by 68 um, mirror bank 118 by 253 um, buffer 111 by 274 um).
+     - low
+     - The area budget of the core is revised to about 70,000 um2. No matching area or decap is cut to meet the old figure.
+     - the area figures of the chasp_core sign-off (chasp_pump.area_um2, chasp_mirror.area_um2, chasp_buf.area_um2)
+   * - V4
+     - The plan's 3-sigma random timing of 1.8 ps in the offset budget is about nine times too small. Sampling the first build's edges at zero error gave a sigma of 3.18 ps for the UP-minus-DN on-time at the PFD outputs and 5.39 ps at the switch gates, and the sampled offset had a sigma near 3.5 ps, of which DUM against OUT explained under 2% of the variance.
+     - high
+     - The random timing term of the offset budget is taken from the sampled edges of the ontime bench, not from a width rule, and the sampled offset is judged against that measured term.
+     - offset_mc, the ontime bench with samples, and the regression of the sampled offset in runs/offset_mc
+   * - V5
+     - The startup bench's ideal 10 uA source on IREF forces its current into a diode before the supply is up, which no real reference does.
+     - low
+     - The bench feeds IREF from a source with about 100 mV of compliance that follows the supply ramp, so the reference current rises with the supply.
+     - startup at every corner
    * - D1
      - The range switches put about 0.55 pF on src_p and src_n, against 120 fF. Each node takes its capacitance times V(OUT) - V(DUM) per pulse, so the pump's gain read 9% high, the function figure 19.5% at tt and 32.7% at ss_cold, and each mV of buffer offset cost 3.5 to 5.5 ps, which gave 9.6 ps of sampled offset.
      - high

@@ -102,6 +102,48 @@ Single-stage buffer
 Margin lost with the output idle
    Cutting the class-AB output idle from 105 to about 30 uA lowered the output stage's gm by about three, and the phase margin fell to 43 to 47 degrees over 0.4 to 0.7 V at tt, because the Miller compensation had been set for the faster output pole. The Miller capacitors went from 2.4 to 4 pF and their zero resistors from 2.5 to 5 kohm. The buffer bench then read 84.9 to 87.1 degrees at a unity gain of 20.7 to 23.9 MHz at tt (`signoff sim signoff/chasp.toml buffer --corner tt`, schematic).
 
+PFD and drivers, second build
+-----------------------------
+
+Search infeasible under the revised limits
+   The swarm with the slow-corner overlap, the on-time step and the supply charge as limits (36 particles, 30 generations, 1080 evaluations, 41 minutes on 4 workers, runs/sizing) ended infeasible: 135 ps of delay, a 108 ps overlap at tt and 169 ps at ss, an on-time step of 10.8 ps and 1.31 pC a cycle. Its widths went into the netlists, and the search's test of recorded widths stands as a listed miss.
+
+Late pulse a runt at every stage
+   The tt charge run put the excess at +10 ps in two parts of about the same size. The on-time at the switch gates stepped by 4.7 ps, and the late (down) switch passed 0.86 fC less than its 5.5 ps of extra gate time. The late pulse is only the reset overlap wide, and DN_N reached only 0.15 to 0.19 V and the transmission-gate branch of the driver 0.26 to 0.29 V before the reset, so the late pulse ended early, and more so as the error grew. The drivers were rebuilt: UP_N and DN_N each drive one small inverter, then four inversions go to one switch gate of a pair and three plus a transmission gate to the other, and every stage is skewed so that the edge that starts a pulse is the strong one.
+
+Reset stacks coupling onto the flip-flop nodes
+   About 2 ps of step remained even with a 217 ps overlap. When both flip-flop nodes rise together, both reset stacks pull the reset node down at once and couple back onto both, which delays both pulse starts, while under a phase error only the late start is delayed. The reset stacks were narrowed to 4 um.
+
+Hold device too weak for the operating point
+   With the hold PMOS of the output gate at 0.5 um, the operating point of the charge bench left the flip-flop loop between its states and the first REF edge was lost to a reset, so the held pump read 27 pA. At 1 um the held cases read 100 uA at every corner. With EN high from the start, nothing else resets the PFD before its first edge.
+
+Charge window too short for the slow corner
+   The skewed drivers stretch every gate pulse (209 ps at tt and 321 ps at ss_cold at zero error, against a 98 ps overlap at the PFD outputs), and at ss_cold the late pulse at +400 ps ended after the charge bench's transient stopped, 1 ns after the measured REF edge, so its edge measure found nothing. The measured cycle now starts 0.5 ns before the REF edge and ends 1.5 ns after it.
+
+Mirror bank with two cascodes a leg
+-----------------------------------
+
+Bias lines riding on the source nodes
+   With the range switches moved to the cascode sources, each cascode gate follows its source through the gate overlap, so vbnc and vbpc moved with src_n and src_p on every pulse, and the currents bench read the source nodes about 40% larger than their device capacitance. A 1 pF cmim capacitor now holds each cascode bias line to its rail.
+
+Leg drains below saturation after the range switch
+   The range switch at the cascode source takes part of the headroom that the old drain switch took, and at ss_cold the leg drains sat below their saturation voltage with the old cascode-bias diodes. The reference and the feeder got replica range switches at the same current density, and the bias diodes were made narrower (PMOS 2.5 to 2.1 um, NMOS 2 to 1.25 um), which puts each leg drain just inside saturation at ss_cold.
+
+DUM decap against range settling
+   The larger source node now needs at least 50 times its capacitance on DUM. A sweep of the DUM decap at tt gave range_settle of 29 ns at 4 pF, 23 ns at 6.5 pF and 27 ns at 9 pF (`signoff sim signoff/chasp.toml settle --corner tt`, schematic), so the decap alone does not bring the row back to the 17 ns of the first build.
+
+Start-up bench current source
+   The startup bench ramps the supply over 1 us. An ideal 10 uA source on IREF would force its current into a diode that has no supply yet, so the bench feeds IREF from a source with about 100 mV of compliance that follows the ramp. Each corner of the startup bench takes about 5 minutes.
+
+DUM creep in the currents bench
+   The currents bench holds the pump for 50 ns a step. DUM still creeps toward OUT within each step, and the current that the input pairs pass while it does is read as pump current, which adds 0.3 to 0.7% to the mismatch figures.
+
+Drawn core
+----------
+
+Area of the drawn core
+   The plan gave the core about 100 by 100 um. The drawn cells are 81 by 68 um (pump with the 6.5 pF DUM decap), 118 by 253 um (mirror bank) and 111 by 274 um (buffer), about 66,000 um2 together. The legs of at least 90 and 40 um2, their common-centroid arrays with dummies at both ends, the 1 pF bias decaps and the buffer's 500 um2 bottom sources set that area. The budget is revised in the design review.
+
 Attempts at missed rows
 -----------------------
 
