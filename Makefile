@@ -39,7 +39,7 @@ widths:
 	$(PYTHON) -m sizing.apply_widths runs/sizing/result.json
 
 # each block's shortest bench once at the crossings of the operating ranges, outside CI
-crossings:
+crossings: layout
 	$(PYTHON) bench/crossings.py
 
 # the whole sign-off of the drawn core and of the circuit; each last line decides, and the open list follows

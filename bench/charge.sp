@@ -10,9 +10,10 @@ xen en 0 bench_pin level=1 at=0 from=1
 xrange range 0 bench_pin level={span} at=0 from={span}
 
 * fb lags ref by the phase error, twenty cycles to settle dum before the measured one
-* With held = 1 only the held input has an edge, so the pump runs at its dc current.
-xref ref 0 bench_clock delay={held > 0.5 ? (hold_up > 0.5 ? 1n : 1u) : 1n} period={held > 0.5 ? 4u : 2n}
-xfb fb 0 bench_clock delay={held > 0.5 ? (hold_up > 0.5 ? 1u : 1n) : 1n + lag} period={held > 0.5 ? 4u : 2n}
+* With held = 1 only the held input runs, so the pump runs at its dc current. Its first edge resets
+* whatever the operating point left set, and its second sets the held side.
+xref ref 0 bench_clock delay={held > 0.5 ? (hold_up > 0.5 ? 1n : 1u) : 1n} period={held > 0.5 ? (hold_up > 0.5 ? 2n : 4u) : 2n}
+xfb fb 0 bench_clock delay={held > 0.5 ? (hold_up > 0.5 ? 1u : 1n) : 1n + lag} period={held > 0.5 ? (hold_up > 0.5 ? 4u : 2n) : 2n}
 
 * the blocks of chasp, wired as in the top cell, with each output switch sensed on its own
 xpfd ref fb en up_n dn_n vdd 0 chasp_pfd

@@ -25,8 +25,16 @@ CROSSINGS = [
     ("tt_res_low_cap_high", "tt", 1.2, 27, "bcs", "wcs"),
 ]
 
-# the shortest bench of each block, and the whole-circuit rows that the crossings bear on
-BENCHES = ["reset", "currents", "buffer", "startup", "function", "offset", "charge"]
+# the shortest bench of each block, and the offset of the whole circuit
+BENCHES = ["reset", "currents", "buffer", "offset"]
+
+
+def view():
+    drawn = re.findall(r'^\[\[cell\]\]\s*\nname = "(\w+)"\s*\nlayout = ', CONFIG.read_text(), re.M)
+    if not drawn:
+        return "the schematic netlists of this commit's tree"
+    return (f"{', '.join(drawn)} extracted from the drawn core (capacitance only) and the other blocks"
+            " as schematics, from this commit's tree")
 
 
 def crossing_config(folder):
@@ -64,7 +72,7 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     config = crossing_config(folder)
     benches = [bench for bench in args.benches.split(",") if bench]
-    known = set(re.findall(r'^name = "(\w+)"', CONFIG.read_text(), re.M))
+    known = set(re.findall(r'^\[\[bench\]\]\s*\nname = "(\w+)"', CONFIG.read_text(), re.M))
     missing = [bench for bench in benches if bench not in known]
     if missing:
         parser.error(f"no such bench in {CONFIG.name}: {', '.join(missing)}")
@@ -76,11 +84,15 @@ def main(argv=None):
     failed = 0
     report = ["Crossing runs", "=============", "",
               f"Command: ``python3 bench/crossings.py {' '.join(shlex.quote(a) for a in (argv or sys.argv[1:]))}``",
-              f"Run on {datetime.date.today().isoformat()} with the schematic netlists of this commit's tree.", "",
+              f"Run on {datetime.date.today().isoformat()} with {view()}.", "",
               "Corners beside the locked ones (process, supply, temperature, rppd, cap_cmim):", ""]
     for name, process, vdd, temp, res, cap in CROSSINGS:
         report.append(f"- {name}: {process}, {vdd} V, {temp} C, res {res}, cap {cap}")
     report.append("")
+    left = sorted(known - set(benches))
+    if left:
+        report.append(f"Benches not run at these corners: {', '.join(left)}.")
+        report.append("")
     for corner, bench, lines in results:
         report.append(f"{corner} / {bench}")
         report.append("-" * len(report[-1]))

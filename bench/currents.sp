@@ -9,9 +9,11 @@ iref vdd iref 10u
 xen en 0 bench_pin level=1 at=0 from=1
 xrange range 0 bench_pin level={span} at=0 from={span}
 
-* one edge on the held input, none on the other
-xref ref 0 bench_clock delay={hold_up > 0.5 ? 1n : 1u} period=4u
-xfb fb 0 bench_clock delay={hold_up > 0.5 ? 1u : 1n} period=4u
+* the held input keeps running and the other has no edge
+* Nothing resets the PFD before its first edge, so the operating point may leave the other side set.
+* The first edge then resets both and the second sets the held side, whatever the start.
+xref ref 0 bench_clock delay={hold_up > 0.5 ? 1n : 1u} period={hold_up > 0.5 ? 2n : 4u}
+xfb fb 0 bench_clock delay={hold_up > 0.5 ? 1u : 1n} period={hold_up > 0.5 ? 4u : 2n}
 
 xdut ref fb iref range en out vdd 0 chasp
 

@@ -29,7 +29,10 @@ vsense out filter 0
 xlpf filter 0 chasp_lpf
 .ic v(filter)=0.55 v(xlpf.mid)=0.55
 
-.option method=gear reltol=1e-4
+* With EN low the buffer's branches are off, and DUM, its folded nodes and the dump-side cascode
+* sources of the mirror bank hang on leakage alone, so the operating point at ss_cold does not converge.
+* A 1 Tohm shunt on every node (under 1 pA) lets it converge.
+.option method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 save vsense#branch vsense_up#branch vsense_down#branch dum out

@@ -117,6 +117,9 @@ Reset stacks coupling onto the flip-flop nodes
 Hold device too weak for the operating point
    With the hold PMOS of the output gate at 0.5 um, the operating point of the charge bench left the flip-flop loop between its states and the first REF edge was lost to a reset, so the held pump read 27 pA. At 1 um the held cases read 100 uA at every corner. With EN high from the start, nothing else resets the PFD before its first edge.
 
+Steering pairs that broke before they made
+   The skewed last stages had end edges of 80 to 100 ps, and the dummy gates were skewed like the output gates, so on the dummy side both switches of a pair were nearly off at once. The source nodes dipped (src_n 0.47 to 0.61 V at OUT 0.7 V, tt), the down charge fell by 2.1 fC from OUT 0.4 to 0.7 V, and the offset reached 12.5 ps at tt and 16.2 ps at ss_cold. A long make-before-break overlap was as bad, because the gate kicks on the source node then land apart and the up charge fell by up to 1.7 fC at high OUT. The charge follows the dummy-off window of each pair more than the output-on window. The last stages now drive both edges hard, the up switch-off overlap is held near 12 ps at tt, and the down dummy window is sized to follow the up window over the corners. The widths were set by hand on the offset bench, so the netlists no longer carry the recorded search's widths.
+
 Charge window too short for the slow corner
    The skewed drivers stretch every gate pulse (209 ps at tt and 321 ps at ss_cold at zero error, against a 98 ps overlap at the PFD outputs), and at ss_cold the late pulse at +400 ps ended after the charge bench's transient stopped, 1 ns after the measured REF edge, so its edge measure found nothing. The measured cycle now starts 0.5 ns before the REF edge and ends 1.5 ns after it.
 
@@ -138,6 +141,18 @@ Start-up bench current source
 DUM creep in the currents bench
    The currents bench holds the pump for 50 ns a step. DUM still creeps toward OUT within each step, and the current that the input pairs pass while it does is read as pump current, which adds 0.3 to 0.7% to the mismatch figures.
 
+Buffer against the second build
+-------------------------------
+
+Range settling lost with the output idle
+   range_settle went from 17 ns in the first build to 25 ns at tt, 25 ns at ss_cold and 29 ns at ff_hot. At a RANGE edge the mean current that the pulses leave in DUM changes by about 15 uA. Since the class-AB idle was cut from 105 to 30 uA, DUM swings 7 to 9 mV and recovers with a time constant near 15 ns. While DUM moves, the charge read at OUT is off by 0.8 to 0.9 fC per mV that DUM moves within a cycle, drawn from OUT through the gate-source capacitance of the input pairs, whose tails follow the common mode, plus 0.1 to 0.28 fC per mV of DUM against OUT through the source nodes. A least-squares fit of the two terms reproduces the per-cycle errors of a short copy of the settle deck within 0.05 fC. In copies of the settle deck at tt, DUM held by an ideal source settled the low range in 7 to 9 ns, and 10 nF on both cascode bias lines of the mirror bank moved no cycle by more than 0.1 fC, so the mirror bank is not the cause.
+
+Folded stack short of headroom at ff_hot
+   At ff_hot the output gates sit 0.24 V above VSS and 0.31 V below VDD, and the bottom and top sources (saturation voltages 0.245 and 0.30 V) leave both NMOS cascodes and the output PMOS cascode with 10 to 20 mV across them. The gain falls to 55 to 57 dB and DUM sits 2.8 to 3.0 mV above OUT with the pump idle, 11 to 12 mV with it held. A rebuilt stack (bottom sources 140/3.5 um, cascodes 80/0.5 and 160/0.5 um) brought DUM within 0.1 mV of OUT at ff_hot, but with the other changes that settling needed it raised function_tt by 7 points, so it was not kept.
+
+Floating nodes with EN low at ss_cold
+   The rebuilt stack made the function bench's operating point fail at ss_cold with EN low ("timestep too small" at node iref), because with every buffer branch off, DUM, the folded nodes and the dump-side cascode sources of the mirror bank float on leakage. A 1/0.13 um NMOS tying DUM to OUT while EN is low made it converge, but the same sizes read 21.5% of function_tt with that switch and 15.1% without it, a difference not traced.
+
 Drawn core
 ----------
 
@@ -147,7 +162,8 @@ Area of the drawn core
 Attempts at missed rows
 -----------------------
 
-Each attempt names the change and the figure at tt on the schematic afterwards, from `signoff sim signoff/chasp.toml BENCH --corner tt` or, for the first attempts at function_tt and offset_mc, from the clean run that the fault check of the sign-off made.
+Each attempt names the change and the figure afterwards, on the schematic from `signoff sim signoff/chasp.toml BENCH --corner CORNER` unless it says otherwise, or, for the first attempts at function_tt and offset_mc, from the clean run that the fault check of the sign-off made. Attempts of the first build give tt alone. The last attempt of each row gives the extracted figure (pump, mirror bank and buffer drawn and extracted, capacitance only) from the runs in build/final of this landing.
+
 
 function_tt (at most 20%)
    1. First drivers from a search that never became feasible, first buffer: 110% (runt pulses at the switch gates, GN_DUM never below mid-rail in a short DN pulse).

@@ -11,5 +11,5 @@ xsn_out SRC_N GN_OUT OUT_DN VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p 
 xsn_dum SRC_N GN_DUM DUM VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ same as the out switch
 
 * dummy-node decap
-xc_dum DUM VSS cap_cmim w=66u l=66u $ about 6.5 pF, over 50 times the larger source node, so dum moves little per pulse
+xc_dum DUM VSS cap_cmim w=72u l=72u $ about 7.7 pF, over 50 times the larger source node as extracted (146 fF), so dum moves little per pulse
 .ends chasp_pump

@@ -35,7 +35,7 @@ rfb fb_source fb 250
 
 xpfd ref fb en up_n dn_n vdig 0 chasp_pfd
 xdrv up_n dn_n gp_out gp_dum gn_out gn_dum vdig 0 chasp_drv
-xpump gp_out gp_dum gn_out gn_dum srcp srcn out dum vdd 0 chasp_pump
+xpump gp_out gp_dum gn_out gn_dum srcp srcn out out dum vdd 0 chasp_pump
 
 * ideal legs and held outputs, for sizing only
 vout out 0 0.55
