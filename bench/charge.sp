@@ -10,10 +10,14 @@ xen en 0 bench_pin level=1 at=0 from=1
 xrange range 0 bench_pin level={span} at=0 from={span}
 
 * fb lags ref by the phase error, twenty cycles to settle dum before the measured one
-* With held = 1 only the held input runs, so the pump runs at its dc current. Its first edge resets
-* whatever the operating point left set, and its second sets the held side.
-xref ref 0 bench_clock delay={held > 0.5 ? (hold_up > 0.5 ? 1n : 1u) : 1n} period={held > 0.5 ? (hold_up > 0.5 ? 2n : 4u) : 2n}
-xfb fb 0 bench_clock delay={held > 0.5 ? (hold_up > 0.5 ? 1u : 1n) : 1n + lag} period={held > 0.5 ? (hold_up > 0.5 ? 4u : 2n) : 2n}
+* With held = 1 the clocks stop and the held input gets two edges, so the pump runs at its dc
+* current. The first edge resets whatever the operating point left set, and the second sets the held side.
+vref_clock ref_clock 0 pulse(0 {(1-held)*vdd} 1n 30p 30p {1n-30p} 2n)
+vref_edges ref_raw ref_clock pwl(0 0 1n 0 1.03n {held*hold_up*vdd} 2n {held*hold_up*vdd} 2.03n 0 3n 0 3.03n {held*hold_up*vdd})
+rref_gate ref_raw ref 250 $ output resistance of the driving gate
+vfb_clock fb_clock 0 pulse(0 {(1-held)*vdd} {1n + lag} 30p 30p {1n-30p} 2n)
+vfb_edges fb_raw fb_clock pwl(0 0 1n 0 1.03n {held*(1-hold_up)*vdd} 2n {held*(1-hold_up)*vdd} 2.03n 0 3n 0 3.03n {held*(1-hold_up)*vdd})
+rfb_gate fb_raw fb 250 $ output resistance of the driving gate
 
 * the blocks of chasp, wired as in the top cell, with each output switch sensed on its own
 xpfd ref fb en up_n dn_n vdd 0 chasp_pfd

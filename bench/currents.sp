@@ -9,11 +9,13 @@ iref vdd iref 10u
 xen en 0 bench_pin level=1 at=0 from=1
 xrange range 0 bench_pin level={span} at=0 from={span}
 
-* the held input keeps running and the other has no edge
+* two edges on the held input, none on the other
 * Nothing resets the PFD before its first edge, so the operating point may leave the other side set.
 * The first edge then resets both and the second sets the held side, whatever the start.
-xref ref 0 bench_clock delay={hold_up > 0.5 ? 1n : 1u} period={hold_up > 0.5 ? 2n : 4u}
-xfb fb 0 bench_clock delay={hold_up > 0.5 ? 1u : 1n} period={hold_up > 0.5 ? 4u : 2n}
+vref_edges ref_raw 0 pwl(0 0 1n 0 1.03n {hold_up*vdd} 2n {hold_up*vdd} 2.03n 0 3n 0 3.03n {hold_up*vdd})
+rref_gate ref_raw ref 250 $ output resistance of the driving gate
+vfb_edges fb_raw 0 pwl(0 0 1n 0 1.03n {(1-hold_up)*vdd} 2n {(1-hold_up)*vdd} 2.03n 0 3n 0 3.03n {(1-hold_up)*vdd})
+rfb_gate fb_raw fb 250 $ output resistance of the driving gate
 
 xdut ref fb iref range en out vdd 0 chasp
 

@@ -111,22 +111,22 @@ The plan was reviewed against the specification before design work began, with c
      - The range switches put about 0.55 pF on src_p and src_n, against 120 fF. Each node takes its capacitance times V(OUT) - V(DUM) per pulse, so the pump's gain read 9% high, the function figure 19.5% at tt and 32.7% at ss_cold, and each mV of buffer offset cost 3.5 to 5.5 ps, which gave 9.6 ps of sampled offset.
      - high
      - Two cascodes a leg, one to the source node and one to DUM, with the range switches at the cascode sources, so only cascode drains and the steering pair load src_p and src_n (at most 250 fF together). The DUM decap is at least 50 times the larger node.
-     - charge_high, charge_low, function, offset_mc, and the node capacitance printed by the currents bench (src_nodes_ff)
+     - charge_high, charge_low, function, offset_mc, and the node capacitance printed by the currents bench (src_nodes_ff). The DUM decap went to 7.7 pF once the extracted src_n read 146 fF.
    * - D2
      - The charge stepped by 0.8 to 1.0 fC (high range) as the error left zero, because the reset gate's delay depended on which input arrived last and the search judged only simultaneous edges.
      - high
      - The reset gate is two half-width stacks in swapped input order. The swarm holds the step of the effective UP-minus-DN on-time at the switch gates at 10 and 20 ps of either sign, in both orders, to 2 ps. The charge bench prints the on-times at the switch gates beside each point.
-     - charge_high and charge_low, the step limit in the recorded sizing run and its tests
+     - charge_high and charge_low, the step limit in the recorded sizing run and its tests. The charge bench also prints the charge through each output switch. Both rows are still open (signoff/pending).
    * - D3
      - The overlap of 90 to 110 ps at tt scales by about 1.52 at ss and 1.08 V, so the winner's 109.5 ps read 170 ps at ss_cold against 150 ps.
      - high
      - The search holds the overlap to at most 135 ps at ss and 1.08 V at both -40 and 105 C, with every switch gate reaching its rail there too.
-     - reset_width at both temperatures at every corner, and the ss re-check in the recorded sizing run
+     - reset_width at both temperatures at every corner (met after the faster reset path), and the ss re-check in the recorded sizing run
    * - D4
      - The PFD and drivers switched about 1.1 pF, with no term for it in the search, and the buffer idled 105 uA in its output, so power read 1.51 mW against 1.0 mW.
      - high
      - The search holds the supply charge of the PFD and drivers to 0.8 pC per cycle, the buffer's class-AB output idles near 30 uA, and the power bench prints the PFD and driver share beside the total.
-     - power, and the charge limit in the recorded sizing run
+     - power, and the charge limit in the recorded sizing run. Power is still open, the PFD and drivers drawing about 1.5 pC a cycle (signoff/pending).
    * - D5
      - The charge bench fitted Icp from its own end points, so a pump 15% high at every error read a ratio of 0.
      - high
@@ -141,7 +141,7 @@ The plan was reviewed against the specification before design work began, with c
      - The planned 64-cycle enable hold (128 ns) is shorter than the enable settling at ss_cold (legs 65 to 112 ns, DUM 150 ns).
      - medium
      - The function bench prints the enable settling (legs within 2% and DUM within 1 mV of OUT) at every corner, and the hold of chasp_ctrl is set from its slow-corner value with 25% margin, at least 96 cycles.
-     - enable_settle_ns of the function bench at every corner; the hold itself with chasp_ctrl (not built yet)
+     - enable_settle_ns from the function bench's log (bench/settling.py enable); it is not yet printed at every corner (signoff/pending), and the hold itself waits for chasp_ctrl (not built yet)
    * - D8
      - The up path drops about 86 mV at ss_cold, and the worst crossing (ss, 1.08 V, 105 C) was never run.
      - medium

@@ -45,6 +45,12 @@ Benches
 Staircase too fast for the buffer
    The currents bench first stepped the output by 50 mV every 10 ns. The buffer had not settled DUM by the end of each step, and the current that its input pairs pass between OUT and DUM while DUM slews was read as pump current (50% low-range mismatch). The steps are now 50 ns long and the current is averaged over the last 10 ns of each.
 
+Operating point with EN low at ss_cold
+   With the core extracted, the function bench's operating point at ss_cold, where EN is low, did not converge ("timestep too small"), because the disabled buffer leaves DUM, its folded nodes and the dump-side cascode sources of the mirror bank on leakage alone. The bench now sets a 1 Tohm shunt on every node, which carries under 1 pA. A switch that ties DUM to OUT while EN is low would fix this in the circuit, but it cost function_tt several points in the one attempt made, so it is not in.
+
+Pump held at zero current in one sample
+   In one of 20 mismatch samples of the currents bench, the down current read 0.1 uA. Nothing resets the PFD before its first edge, and the operating point had left the up side set, so the single FB edge reset both sides. The held input now keeps running and the other has no edge, so the first edge resets whatever was set and the second sets the held side.
+
 Sample tags read as figures
    The charge bench echoed its samples under the same name as its measure, whose own line the post script then failed to parse. Measures and sample tags now have different names.
 
@@ -176,13 +182,48 @@ charge_high and charge_low (at most 1.0)
    2. First feasible search: 7.09 and 6.42 (Icp 113 uA).
    3. Revised search: 5.38 and 3.84 (Icp 110 uA). The charge slope near zero error is still above Icp, because the late pulse narrows by about 10 ps under a phase error.
    4. DUM decap of 4 pF, in the final sign-off run: 5.34 and 3.82 at tt, 6.97 and 5.49 worst over the corners.
+   5. Reset gate as two half-width stacks in swapped order, widths from the revised search (infeasible): 5.46 and 4.83 at tt, an on-time step of 9.6 ps at the switch gates.
+   6. Output gate stack widened, its hold device cut, first driver stages skewed so that the edge that starts a pulse is the strong one: 0.77 at tt and 1.18 at ff_hot in a short copy of the bench, but the overlap grew to 143 ps at tt and 217 ps at ss_cold. Not kept.
+   7. The same with a faster reset path for a 95 ps overlap: the driver chain became the runt, 5.6 to 8.0 at tt in the copy. Not kept.
+   8. Drivers rebuilt with one shared inverter a side and every stage skewed, reset stacks narrowed: 1.10 and 0.74 at tt, 1.32 and 0.99 at ff_hot, step 3.3 ps. The offset then reached 16.2 ps (see offset).
+   9. Last driver stages strong both ways for the offset: 2.15 and 1.55 at tt, step 4.6 ps. Kept for the offset. The charge bench takes 14 to 18 minutes a corner, so the corners of this design were not run before the sign-off.
 
 power (at most 1.0 mW)
    1. First drivers: 1.03 mW, then 1.27 mW with the infeasible search, of which the PFD alone drew 354 uA.
    2. First feasible search: 1.55 mW, the PFD drawing 690 uA and the drivers 226 uA.
    3. Revised search: 1.51 mW, and 1.51 mW again in the final sign-off run with the 4 pF decap. The mirror bank (137 uA including the pump legs) and the buffer (234 uA) take about 0.45 mW, so the PFD and drivers must come down to about 0.45 mW, which the full-swing pulses at 61 ps per FO4 stage do not yet allow.
+   4. Revised search with a limit of 0.8 pC a cycle on the PFD and drivers, buffer idle near 30 uA: 1.155 mW, the PFD and drivers 0.788 mW (1.31 pC a cycle).
+   5. Drivers rebuilt for the late pulse: 1.179 mW, the PFD and drivers 0.824 mW (1.37 pC).
+   6. Last driver stages strong both ways for the offset: 1.262 mW, the PFD and drivers 0.895 mW (1.49 pC). With the buffer idle back at 105 uA the same run read 1.359 mW, and that change did not help range_settle, so it was not kept.
 
 offset_mc (at most 6 ps)
    1. First drivers: 21.9 ps worst of 60.
    2. Revised search and the faster buffer: 9.46 ps worst of 60, 11 samples above 6 ps.
    3. DUM decap of 4 pF, in the final sign-off run: 9.56 ps worst of 60.
+   4. Second build: the nominal offset, extracted, is 4.48 ps at tt, 3.10 ps at ss_cold and 7.18 ps at ff_hot, so with the random timing of the PFD and drivers (sigma near 3.5 ps in the first build) the sampled row stays out of reach until the nominal offset and the random timing both come down. The sampled figure of this build is the one of the sign-off run.
+
+offset (at most 6 ps at OUT 0.4, 0.55 and 0.7 V, every corner)
+   1. First build: 3.22 ps at tt, 7.6 ps at ss_cold.
+   2. Drivers rebuilt for the late pulse (charge attempt 8): 7.46, 3.83 and 12.46 ps at tt, 4.32, 13.31 and 16.18 ps at ss_cold, 7.88, 6.96 and 2.30 ps at ff_hot, from pairs that broke before they made.
+   3. Dummy last stages flipped to a strong turn-on edge: -2.29 to -0.29 fC of charge at zero error over OUT at tt in a copy of the deck, about 10 ps per fC. Not kept.
+   4. All last stages strong both ways, dummy branches timed inside the output pulse: the charge spread over the corners, because the up dummy branch (inversion, transmission gate, inversion) and the down one (three inversions) scale differently. Not kept.
+   5. Up switch-off overlap held near 12 to 15 ps, up and down dummy windows shortened: 3.21, 5.16 and 3.01 ps at tt, 1.08, 3.28 and 2.47 ps at ss_cold, but 8.09, 11.76 and 13.95 ps at ff_hot. Not kept.
+   6. Down dummy window sized to follow the up window over the corners: 6.73, 2.29 and 1.72 ps at tt, 1.51, 2.82 and 2.90 ps at ss_cold, 7.52, 3.03 and 4.92 ps at ff_hot. Kept. Extracted, the worst point is 4.48 ps at tt, 3.10 ps at ss_cold and 7.18 ps at ff_hot, where DUM sits about 3 mV above OUT in the measured cycle.
+
+function (at most 20% at every corner)
+   1. First build: 32.7% at ss_cold.
+   2. Mirror bank with two cascodes a leg, 6.5 pF DUM decap: 7.06% at tt, 6.65% at ss_cold, 25.07% at ff_hot, where the buffer's gain is 55 to 57 dB and DUM sits 3.1 to 3.7 mV above OUT.
+   3. Buffer stack rebuilt for headroom, with a switch that ties DUM to OUT while EN is low: 10.2% at ff_hot with DUM within 0.1 mV, but 21.5% at tt. Not kept.
+   4. Drivers of offset attempt 6, 7.7 pF DUM decap, extracted: 18.8% at tt, 10.1% at ss_cold, 26.3% at ff_hot (DUM 4.6 mV above OUT).
+
+range_settle (at most 20 ns, every corner; 17 ns at tt in the first build)
+   1. DUM decap of 4, 6.5 and 9 pF with the new mirror bank: 29, 23 and 27 ns at tt.
+   2. Buffer zero resistors and Miller capacitors moved, DUM decap of 4 pF, output devices twice as wide, 2 pF on the input-pair tails: 29 to 35 ns in a short copy of the deck, none kept.
+   3. Buffer stack rebuilt with 5 pF Miller capacitors and 4 kohm: 17 ns at tt, 27 ns at ss_cold, 23 ns at ff_hot. With 4.7 pF and a 0.25 um output NMOS: 17, 25 and 21 ns, but function_tt rose to 22.8%. Not kept.
+   4. Buffer output idle back at 105 uA with the first build's 2.4 pF and 2.5 kohm compensation, on the drivers of offset attempt 6 and the extracted core: 25 ns at tt (buffer margin 61.4 degrees at tt and 57.0 at ff_hot, power 1.359 mW). Not kept. The 25, 25 and 29 ns of the committed buffer stand.
+
+reset_width (at most 150 ps at both ends of the temperature range, every corner)
+   1. First build: 170 ps at ss_cold.
+   2. Revised search with the slow overlap as a limit (infeasible): 169 ps at ss_cold.
+   3. Faster reset path (release PMOS 14 um, reset driver 14 um, delay stage PMOS 10 um, reset stacks 4 um) with the rebuilt drivers: 95.1 and 100.6 ps at tt, 146.0 and 146.9 ps at ss_cold, 65.6 and 71.1 ps at ff_hot, at -40 and 105 C. Met.
+

@@ -5,7 +5,7 @@ CHASP is the phase-frequency detector and charge pump of the clock-recovery PLL 
 ```
  REF ──►┌──────────┐ up_n ┌────────────┐ gp_out,gp_dum ┌─────────────────────────┐
         │chasp_pfd │─────►│ chasp_drv  │──────────────►│ chasp_pump              │──► OUT ─► loop filter
- FB  ──►│ NAND PFD │ dn_n │ 4 matched  │ gn_out,gn_dum │ steering switches       │      (rppd, cap_cmim)
+ FB  ──►│ NAND PFD │ dn_n │ skewed     │ gn_out,gn_dum │ steering switches       │      (rppd, cap_cmim)
         │ + reset  │─────►│ chains     │──────────────►│ dummy node DUM + decap  │
         │ delay    │      └────────────┘               └──▲──────▲───────▲───────┘
  EN ───►└──────────┘                        src_p (PMOS legs)│      │DUM    │OUT
@@ -17,7 +17,7 @@ CHASP is the phase-frequency detector and charge pump of the clock-recovery PLL 
                      └──────────────────────────┘
 ```
 
-The PFD and driver widths come from a particle swarm with ngspice in the loop (sizing/), after "Transistor Sizing Using Particle Swarm Optimisation" (Section IV). Every leg of the mirror bank conducts at all times, and static switches at the leg drains steer the unused legs to DUM, so a RANGE change never steps a bias line.
+The PFD and driver widths were first searched by a particle swarm with ngspice in the loop (sizing/), after "Transistor Sizing Using Particle Swarm Optimisation" (Section IV). The recorded search under the revised limits ended infeasible, and the reset path and the drivers were then sized by hand: every driver stage is skewed so that the edge that starts a pulse is the strong one, and each steering pair makes before it breaks. Every leg of the mirror bank conducts at all times through one of its two cascodes, one to the source node and one to DUM. The range switches sit at the cascode sources, so a RANGE change never steps a bias line, and only cascode drains and the steering pair load src_p and src_n.
 
 ## Ports
 
