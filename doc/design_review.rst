@@ -66,7 +66,7 @@ The plan was reviewed against the specification before design work began, with c
      - The widest overlap (ss, 1.08 V, 105 C) and the narrowest (ff, 1.32 V, -40 C) fall outside the three locked corners.
      - medium
      - reset_width holds at both ends of the temperature range at every corner, and the offset and charge benches run once at those crossings before the corners close.
-     - reset_width; the crossing runs are part of closing the corners (not run yet)
+     - reset_width; the crossing runs (make crossings) are not recorded yet (signoff/pending)
    * - R12
      - Two extra delay stages add about 30 ps to a 60 ps overlap and stay under 150 ps, so the planted reset fault would pass.
      - medium
@@ -146,7 +146,7 @@ The plan was reviewed against the specification before design work began, with c
      - The up path drops about 86 mV at ss_cold, and the worst crossing (ss, 1.08 V, 105 C) was never run.
      - medium
      - Each block's shortest bench runs once at the crossings of the operating ranges, and a miss is mended and kept as a row or listed.
-     - the recorded crossing runs (make crossings)
+     - the recorded crossing runs (make crossings), not recorded yet (signoff/pending)
    * - D9
      - The offset bench interpolated between 0 and 10 ps across the charge step, so the reported crossing could sit several ps from a closed loop's lock point.
      - medium

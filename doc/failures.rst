@@ -168,7 +168,7 @@ Area of the drawn core
 Attempts at missed rows
 -----------------------
 
-Each attempt names the change and the figure afterwards, on the schematic from `signoff sim signoff/chasp.toml BENCH --corner CORNER` unless it says otherwise, or, for the first attempts at function_tt and offset_mc, from the clean run that the fault check of the sign-off made. Attempts of the first build give tt alone. The last attempt of each row gives the extracted figure (pump, mirror bank and buffer drawn and extracted, capacitance only) from the runs in build/final of this landing.
+Each attempt names the change and the figure afterwards, on the schematic from `signoff sim signoff/chasp.toml BENCH --corner CORNER` unless it says otherwise, or, for the first attempts at function_tt and offset_mc, from the clean run that the fault check of the sign-off made. Attempts of the first build give tt alone. Where an attempt says extracted, the figure comes from `signoff sim` on the configuration of this landing, in which the pump, mirror bank and buffer are drawn and extracted (capacitance only).
 
 
 function_tt (at most 20%)

@@ -33,29 +33,31 @@ The PFD and driver widths were first searched by a particle swarm with ngspice i
 
 The top cell is `.subckt chasp REF FB IREF RANGE EN OUT VDD VSS` in netlist/chasp.sp.
 
-## Results at tt
+## Results
 
-Every figure below comes from the schematic (transistors with junction areas and estimated wire loads) in the whole sign-off run of this landing, `make test` in a clean clone (SIGNOFF OPEN, about 32 minutes on 8 cores), at tt (1.2 V, 27 C). The sampled rows ran 20 fixed-seed mismatch samples at tt. Rows still open stand in signoff/pending with their reasons.
+The pump, the mirror bank and the buffer are drawn and extracted (capacitance only) in every row of signoff/chasp.toml; the PFD, the drivers and the loop filter stay schematics with wire-load estimates. Figures marked extracted come from the part of the sign-off run of `make test` in a clean clone of this landing that had finished when this text was written (currents and offset), or from `signoff sim` of one bench and corner on the same configuration. Figures marked schematic come from `signoff sim` on the same PFD and drivers before the core was extracted. The sampled rows ran 20 fixed-seed mismatch samples at tt. Rows still open stand in signoff/pending with their reasons, and doc/failures.rst records the attempts at each.
 
-| Row | Limit | At tt | Bench | State |
-|---|---|---|---|---|
-| mismatch_high | at most 4% | 0.60% | currents | met |
-| mismatch_low | at most 4% | 0.63% | currents | met |
-| mismatch_high_mc | at most 4% | 1.42% (worst of 20) | currents | met |
-| mismatch_low_mc | at most 4% | 1.71% (worst of 20) | currents | met |
-| range_high | at most 10% | 0.55% | currents | met |
-| range_low | at most 10% | 0.57% | currents | met |
-| charge_high | at most 1.0 | 5.34 | charge | open |
-| charge_low | at most 1.0 | 3.82 | charge | open |
-| offset | at most 6 ps | 3.22 ps (2.23 to 3.22 over 0.4 to 0.7 V) | offset | met at tt |
-| offset_mc | at most 6 ps | 9.56 ps (worst of 60) | offset | open |
-| reset_width | at most 150 ps | 106 ps at -40 C, 112 ps at 105 C | reset | met at tt |
-| range_settle | at most 20 ns | 17 ns | settle | met |
-| buffer_pm | at least 55 deg | 76.6 deg (worst over 0.4 to 0.7 V) | buffer | met |
-| power | at most 1.0 mW | 1.51 mW | power | open |
-| function_tt | at most 20% | 19.5% | function | met |
+| Row | Limit | tt | ss_cold | ff_hot | View | State |
+|---|---|---|---|---|---|---|
+| mismatch_high | at most 4% | 0.73% | 2.05% | 1.81% | extracted | met |
+| mismatch_low | at most 4% | 1.90% | 1.19% | 1.30% | extracted | met |
+| mismatch_high_mc | at most 4% | 1.07% (worst of 20) | | | extracted | met |
+| mismatch_low_mc | at most 4% | 3.51% (worst of 20) | | | extracted | met |
+| range_high | at most 10% | 0.84% | 2.27% | 4.66% | extracted | met |
+| range_low | at most 10% | 1.68% | 0.49% | 5.49% | extracted | met |
+| charge_high | at most 1.0 | 2.15 | | | schematic | open |
+| charge_low | at most 1.0 | 1.55 | | | schematic | open |
+| offset | at most 6 ps | 4.48 ps | 3.10 ps | 7.18 ps | extracted | open at ff_hot |
+| offset_mc | at most 6 ps | above 6 ps (8.10 ps in 12 samples at 0.4 V) | | | extracted | open |
+| reset_width | at most 150 ps | 95.1, 100.6 ps | 146.0, 146.9 ps | 65.6, 71.1 ps | schematic, at -40 and 105 C | met |
+| range_settle | at most 20 ns | 25 ns | 25 ns | 29 ns | schematic | open |
+| buffer_pm | at least 55 deg | 74.6 deg | 75.3 deg | 79.8 deg | tt extracted, corners schematic | met |
+| startup | at most 1000 ns | 0 ns | 36 ns | not run on this design before the sign-off | extracted | met at tt and ss_cold |
+| power | at most 1.0 mW | 1.26 mW | | | schematic | open |
+| function_tt | at most 20% | 18.8% | | | extracted | met |
+| function | at most 20% | 18.8% | 10.1% | 26.3% | extracted | open at ff_hot |
 
-Over tt, ss_cold and ff_hot the same run gives mismatch of at most 0.67%, range errors of at most 3.4%, a settling time of at most 19 ns and at least 71 degrees of buffer margin, all met. The offset reaches 7.6 ps at ss_cold (0.7 V), the reset overlap 170 ps at ss_cold, the function figure 32.7% at ss_cold and the charge ratio 6.97 (high range), so those rows stay open. The planted cascode fault is caught.
+The drawn core signs off on its own (signoff/chasp_core.toml, SIGNOFF PASS): zero DRC errors and an LVS match for each cell, and the drawn buffer's phase margin is 68.4 degrees with the drawn mirror bank and pump as its bias and load. The cells measure 88 by 74 um (pump with its 7.7 pF DUM decap), 118 by 253 um (mirror bank) and 111 by 274 um (buffer). The nearest N+ area lies 11.0 um from a substrate tie (8.98 um of margin on LU.b), and the tightest wide-metal spacing keeps 0.45 um of margin (M1.e). The extracted source nodes are 101 fF (src_p) and 146 fF (src_n) at tt. The planted layout fault (a mirror leg's drain on the wrong net) is caught by the drawn core's LVS. The planted cascode-bias and reset-delay faults are judged by the sign-off of the circuit, whose run on this landing had not finished when this text was written.
 
 ## Use
 
@@ -81,5 +83,5 @@ A fresh clone needs ngspice (45 was used), the IHP SG13G2 kit under `PDK_ROOT`, 
 | signoff/ | The sign-off configurations of the whole circuit and of the drawn core, the copies of the locked limits, and the open list |
 | tests/ | Unit tests, planted faults and test inputs |
 | layout/ | The layout script of the drawn core, its rule-margin script and its pictures |
-| runs/ | Recorded runs: the sizing search and the crossings |
+| runs/ | Recorded runs: the sizing search, the split of the first build's sampled offset, and the crossings once recorded |
 | doc/ | Design review, design failures, pictures of the drawn cells |
