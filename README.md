@@ -35,7 +35,7 @@ The top cell is `.subckt chasp REF FB IREF RANGE EN OUT VDD VSS` in netlist/chas
 
 ## Results
 
-The pump, the mirror bank and the buffer are drawn and extracted (capacitance only) in every row of signoff/chasp.toml; the PFD, the drivers and the loop filter stay schematics with wire-load estimates. Figures marked extracted come from the part of the sign-off run of `make test` in a clean clone of this landing that had finished when this text was written (currents, offset, reset and settle), or from `signoff sim` of one bench and corner on the same configuration. Figures marked schematic come from `signoff sim` on the same PFD and drivers before the core was extracted. The sampled rows ran 20 fixed-seed mismatch samples at tt. Rows still open stand in signoff/pending with their reasons, and doc/failures.rst records the attempts at each.
+The pump, the mirror bank and the buffer are drawn and extracted (capacitance only) in every row of signoff/chasp.toml; the PFD, the drivers and the loop filter stay schematics with wire-load estimates. Figures marked extracted come from the part of the sign-off run of `make test` in a clean clone of this landing that had finished when this text was written (currents, offset, reset, settle and function at tt and ss_cold), or from `signoff sim` of one bench and corner on the same configuration. Figures marked schematic come from `signoff sim` on the same PFD and drivers before the core was extracted. The sampled rows ran 20 fixed-seed mismatch samples at tt. Rows still open stand in signoff/pending with their reasons, and doc/failures.rst records the attempts at each.
 
 | Row | Limit | tt | ss_cold | ff_hot | View | State |
 |---|---|---|---|---|---|---|
@@ -50,7 +50,7 @@ The pump, the mirror bank and the buffer are drawn and extracted (capacitance on
 | offset | at most 6 ps | 4.48 ps | 3.10 ps | 7.18 ps | extracted | open at ff_hot |
 | offset_mc | at most 6 ps | 12.56 ps (worst of the sampled runs) | | | extracted | open |
 | reset_width | at most 150 ps | 95.1, 100.6 ps | 146.0, 146.9 ps | 65.6, 71.1 ps | schematic, at -40 and 105 C | met |
-| range_settle | at most 20 ns | 31 ns | 33 ns | 29 ns | tt and ss_cold extracted, ff_hot schematic | open |
+| range_settle | at most 20 ns | 31 ns | 33 ns | 33 ns | extracted | open |
 | buffer_pm | at least 55 deg | 74.6 deg | 75.3 deg | 79.8 deg | tt extracted, corners schematic | met |
 | startup | at most 1000 ns | 0 ns | 36 ns | not run on this design before the sign-off | extracted | met at tt and ss_cold |
 | power | at most 1.0 mW | 1.26 mW | | | schematic | open |
