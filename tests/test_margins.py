@@ -167,8 +167,10 @@ def test_missing_file_fails(tmp_path):
     assert not figures
 
 
-def test_garbled_file_fails():
-    code, figures, result = run(os.path.join(HERE, "cases", "margins_garbled.gds"))
+def test_garbled_file_fails(tmp_path):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_text("HEADER 600\nBGNLIB this stream holds text and no records\n")
+    code, figures, result = run(garbled)
     assert code == 1
     assert "unreadable" in result.stderr
     assert not figures
