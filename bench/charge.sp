@@ -34,6 +34,16 @@ vout out_held 0 0.55
 .control
 set num_threads=1
 save vsense#branch vsense_up#branch vsense_dn#branch gp_out gn_out vdd
+
+* measured cycle after the settling cycles
+let settling = 20
+let window_from = 2n*settling + 0.5n
+set window_from = "$&window_from"
+let window_to = 2n*settling + 2.5n
+set window_to = "$&window_to"
+let window_start = 2n*settling + 0.4n
+set window_start = "$&window_start"
+
 foreach span 1 0
 
   * pump's own dc current at 0.55 V, up then down
@@ -49,23 +59,23 @@ foreach span 1 0
     destroy all
   end
 
-  * charge per cycle and switch on-times at each error
+  * charge per cycle and switch on-times at each error, after the settling cycles
   alterparam held = 0
   foreach lag 0 1e-11 -1e-11 2e-11 -2e-11 5e-11 -5e-11 1e-10 -1e-10 2e-10 -2e-10 4e-10 -4e-10
     alterparam lag = $lag
     reset
-    * The measured cycle starts 0.5 ns before the REF edge at 41 ns, so that a pulse 400 ps late
+    * The measured cycle starts 0.5 ns before its REF edge, so that a pulse 400 ps late
     * still ends inside it at ss_cold and none of the previous cycle's pulses reaches into it.
-    tran 5p 42.5n 40.4n
+    tran 5p $window_to $window_start
     let half = v(vdd)[0]/2
     unlet q q_up q_dn up_fall up_rise dn_rise dn_fall
-    meas tran q integ vsense#branch from=40.5n to=42.5n
-    meas tran q_up integ vsense_up#branch from=40.5n to=42.5n
-    meas tran q_dn integ vsense_dn#branch from=40.5n to=42.5n
-    meas tran up_fall when gp_out=$&half fall=1 td=40.5n
-    meas tran up_rise when gp_out=$&half rise=1 td=40.5n
-    meas tran dn_rise when gn_out=$&half rise=1 td=40.5n
-    meas tran dn_fall when gn_out=$&half fall=1 td=40.5n
+    meas tran q integ vsense#branch from=$window_from to=$window_to
+    meas tran q_up integ vsense_up#branch from=$window_from to=$window_to
+    meas tran q_dn integ vsense_dn#branch from=$window_from to=$window_to
+    meas tran up_fall when gp_out=$&half fall=1 td=$window_from
+    meas tran up_rise when gp_out=$&half rise=1 td=$window_from
+    meas tran dn_rise when gn_out=$&half rise=1 td=$window_from
+    meas tran dn_fall when gn_out=$&half fall=1 td=$window_from
     let up_on = up_rise - up_fall
     let dn_on = dn_fall - dn_rise
     echo charge $span $lag $&q

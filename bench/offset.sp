@@ -9,8 +9,8 @@ iref vdd iref 10u
 xen en 0 bench_pin level=1 at=0 from=1
 xrange range 0 bench_pin level=1 at=0 from=1
 
-* fb lags ref by the phase error; the fourth cycle is measured, since from the second
-* on the charge per cycle drifts by about 0.01 fC (0.1 ps) at tt
+* fb lags ref by the phase error; the third cycle is measured, since from the second
+* on the charge per cycle drifts by about 0.02 fC (0.2 ps) over the next 17 cycles at tt
 xref ref 0 bench_clock delay=1n
 xfb fb 0 bench_clock delay={1n + lag}
 
@@ -32,16 +32,16 @@ let searching = 1
 while searching > 0
   alterparam lag = $low
   reset
-  tran 5p 10n 7.9n
+  tran 5p 8n 5.9n
   unlet q
-  meas tran q integ vsense#branch from=8n to=10n
+  meas tran q integ vsense#branch from=6n to=8n
   echo charge $low $&q
   set q_low = "$&q"
   alterparam lag = $high
   reset
-  tran 5p 10n 7.9n
+  tran 5p 8n 5.9n
   unlet q
-  meas tran q integ vsense#branch from=8n to=10n
+  meas tran q integ vsense#branch from=6n to=8n
   echo charge $high $&q
   set q_high = "$&q"
   let sign = $q_low*$q_high
@@ -58,39 +58,51 @@ while searching > 0
   end
 end
 
-* false position held inside the middle half, until the bracket is 1 ps wide
+* secant steps until the bracket is 1 ps wide
+* After the first step the zero lies close to the end just probed, so each later guess is
+* pushed 0.3 ps past the secant zero, away from that end, to land on the far side of the
+* zero and close the bracket in one more run. Every guess stays inside the middle 90%.
+let last = 0
 let width = $high - $low
 while width > 1e-12
   let guess = $low - $q_low*($high - $low)/($q_high - $q_low)
-  let quarter = ($high - $low)/4
-  if guess < $low + quarter
-    let guess = $low + quarter
+  if last < 0
+    let guess = guess + 3e-13
   end
-  if guess > $high - quarter
-    let guess = $high - quarter
+  if last > 0
+    let guess = guess - 3e-13
+  end
+  let margin = ($high - $low)/20
+  if guess < $low + margin
+    let guess = $low + margin
+  end
+  if guess > $high - margin
+    let guess = $high - margin
   end
   set lag_now = "$&guess"
   alterparam lag = $lag_now
   reset
-  tran 5p 10n 7.9n
+  tran 5p 8n 5.9n
   unlet q
-  meas tran q integ vsense#branch from=8n to=10n
+  meas tran q integ vsense#branch from=6n to=8n
   echo charge $lag_now $&q
   let side = q*$q_low
   if side > 0
     set low = $lag_now
     set q_low = "$&q"
+    let last = -1
   else
     set high = $lag_now
     set q_high = "$&q"
+    let last = 1
   end
   let width = $high - $low
 end
 
 * dum against out over the measured cycle of the last run
 unlet dum_avg out_avg
-meas tran dum_avg avg xdut.dum from=8n to=10n
-meas tran out_avg avg out from=8n to=10n
+meas tran dum_avg avg xdut.dum from=6n to=8n
+meas tran out_avg avg out from=6n to=8n
 let dum_minus_out = (dum_avg - out_avg)*1e3
 echo "dum_minus_out_mv = $&dum_minus_out"
 .endc

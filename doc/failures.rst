@@ -165,6 +165,9 @@ Drawn core
 Area of the drawn core
    The plan gave the core about 100 by 100 um. The drawn cells are 81 by 68 um (pump with the 6.5 pF DUM decap), 118 by 253 um (mirror bank) and 111 by 274 um (buffer), about 66,000 um2 together. The legs of at least 90 and 40 um2, their common-centroid arrays with dummies at both ends, the 1 pF bias decaps and the buffer's 500 um2 bottom sources set that area. The budget is revised in the design review.
 
+Fault planted in a drawn cell not caught
+   The planted fault that ties the down-leg cascode gates to the up cascode bias patches netlist/chasp_mirror.sp. Once the mirror bank was simulated from its drawing, the fault check extracted the unchanged layout of the copy, mismatch_low did not move, and the sign-off failed on the fault check. The fault entry now redraws the copy's layout (`make layout`) after the patch. In a run of the fault check on a clone of this landing, the patched copy read mismatch_low of 3.18% at tt, 128.5% at ss_cold and 4.75% at ff_hot (extracted).
+
 Attempts at missed rows
 -----------------------
 

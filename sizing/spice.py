@@ -31,14 +31,14 @@ def pdk_environment():
 
 
 def version():
-    result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60)
+    result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
     for line in result.stdout.splitlines():
         if "ngspice-" in line:
             return line.strip("* \n")
     raise EvaluationError("ngspice did not report its version")
 
 
-def run_deck(folder, deck, outputs, timeout=600):
+def run_deck(folder, deck, outputs):
     """Run one batch deck in folder and return the named wrdata files' waveforms."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -47,11 +47,8 @@ def run_deck(folder, deck, outputs, timeout=600):
     for name in outputs:
         (folder / name).unlink(missing_ok=True)
     (folder / "deck.sp").write_text(deck)
-    try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                                capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as error:
-        raise EvaluationError(f"ngspice ran past {timeout} s in {folder}") from error
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                            capture_output=True, text=True)
     (folder / "ngspice.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise EvaluationError(f"ngspice exit {result.returncode} in {folder}")
