@@ -19,12 +19,13 @@ rfb_gate fb_raw fb 250 $ output resistance of the driving gate
 
 xdut ref fb iref range en out vdd 0 chasp
 
-* output staircase, 0.4 to 0.7 V in 50 mV steps of 50 ns after 150 ns at 0.4 V
-* The first step is long because dum takes up to 100 ns to recover from the pump turning on
-* at ss_cold, and the current that the buffer's input pairs pass while dum moves reaches OUT.
+* output staircase, 0.4 to 0.7 V in 50 mV steps of 50 ns after 60 ns at 0.4 V
+* While dum follows a step, the current that the buffer's input pairs pass reaches OUT. Steps of
+* 25 ns read the low range up to 3% off the 50 ns steps at tt, extracted, while 60 ns at 0.4 V
+* reads within 0.05% of 150 ns there at tt and ss_cold.
 vsense out out_held 0
-vout out_held 0 pwl(0 {vfirst} 1n 0.4 150n 0.4 151n 0.45 200n 0.45 201n 0.5 250n 0.5 251n 0.55 300n 0.55
-+ 301n 0.6 350n 0.6 351n 0.65 400n 0.65 401n 0.7 450n 0.7)
+vout out_held 0 pwl(0 {vfirst} 1n 0.4 60n 0.4 61n 0.45 110n 0.45 111n 0.5 160n 0.5 161n 0.55 210n 0.55
++ 211n 0.6 260n 0.6 261n 0.65 310n 0.65 311n 0.7 360n 0.7)
 
 * source-node capacitance
 * DUM is tied to 0.55 V only for the ac runs, through a resistor that is open otherwise, because the
@@ -43,12 +44,12 @@ foreach span 1 0
     alterparam span = $span
     alterparam hold_up = $hold
     reset
-    tran 100p 450n
+    tran 100p 360n
     let direction = 2*$hold - 1
     let step = 0
     while step < 7
       let vstep = 0.4 + 0.05*step
-      let to = 50n*step + 150n
+      let to = 50n*step + 60n
       let from = to - 10n
       meas tran iout avg vsense#branch from=$&from to=$&to
       echo current $span $&direction $&vstep $&iout
