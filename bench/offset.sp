@@ -9,8 +9,8 @@ iref vdd iref 10u
 xen en 0 bench_pin level=1 at=0 from=1
 xrange range 0 bench_pin level=1 at=0 from=1
 
-* fb lags ref by the phase error; the third cycle is measured, since from the second
-* on the charge per cycle drifts by about 0.02 fC (0.2 ps) over the next 17 cycles at tt
+* fb lags ref by the phase error; the cycle of the third REF edge is measured, since from
+* there on the charge per cycle drifts by under 0.01 fC (0.1 ps) over 13 more cycles at tt, extracted
 xref ref 0 bench_clock delay=1n
 xfb fb 0 bench_clock delay={1n + lag}
 
@@ -32,16 +32,16 @@ let searching = 1
 while searching > 0
   alterparam lag = $low
   reset
-  tran 5p 8n 5.9n
+  tran 5p 6n 3.9n
   unlet q
-  meas tran q integ vsense#branch from=6n to=8n
+  meas tran q integ vsense#branch from=4n to=6n
   echo charge $low $&q
   set q_low = "$&q"
   alterparam lag = $high
   reset
-  tran 5p 8n 5.9n
+  tran 5p 6n 3.9n
   unlet q
-  meas tran q integ vsense#branch from=6n to=8n
+  meas tran q integ vsense#branch from=4n to=6n
   echo charge $high $&q
   set q_high = "$&q"
   let sign = $q_low*$q_high
@@ -82,9 +82,9 @@ while width > 1e-12
   set lag_now = "$&guess"
   alterparam lag = $lag_now
   reset
-  tran 5p 8n 5.9n
+  tran 5p 6n 3.9n
   unlet q
-  meas tran q integ vsense#branch from=6n to=8n
+  meas tran q integ vsense#branch from=4n to=6n
   echo charge $lag_now $&q
   let side = q*$q_low
   if side > 0
@@ -101,8 +101,8 @@ end
 
 * dum against out over the measured cycle of the last run
 unlet dum_avg out_avg
-meas tran dum_avg avg xdut.dum from=6n to=8n
-meas tran out_avg avg out from=6n to=8n
+meas tran dum_avg avg xdut.dum from=4n to=6n
+meas tran out_avg avg out from=4n to=6n
 let dum_minus_out = (dum_avg - out_avg)*1e3
 echo "dum_minus_out_mv = $&dum_minus_out"
 .endc

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work began, with concrete cases worked through it by hand (R1 to R13). A second reading of the plan added case S1, the first simulations of the whole circuit revised two budgets (V1, V2), and a review of the first build at tt traced its missed rows to causes D1 to D9. The second build and its drawn core revised three more budgets (V3 to V5). Every finding below was accepted, and none eases a limit of the specification. The last column names the row, test or run that covers each finding, and says plainly where that part is not built yet.
+The plan was reviewed against the specification before design work began, with concrete cases worked through it by hand (R1 to R13). A second reading of the plan added case S1, the first simulations of the whole circuit revised two budgets (V1, V2), and a review of the first build at tt traced its missed rows to causes D1 to D9. The second build and its drawn core revised three more budgets (V3 to V5), and the third build two (V6, V7). Every finding below was accepted, and none eases a limit of the specification. The last column names the row, test or run that covers each finding, and says plainly where that part is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -93,7 +93,7 @@ The plan was reviewed against the specification before design work began, with c
      - The switches are 16 um and 10 um. Their drop exceeds 50 mV, but the leg and its cascode stay in saturation, and the currents stay flat to 0.7 V (up) and 0.4 V (down) at ss_cold.
      - mismatch and range rows at every corner
    * - V3
-     - The plan gave the drawn core (pump, mirror bank and buffer) about 100 by 100 um. Drawn with legs of at least 90 and 40 um2 in common-centroid arrays with dummies at both ends, the 6.5 pF DUM decap, the 1 pF cascode-bias decaps and the buffer's bottom sources, the three cells take about 66,000 um2 (pump 81 by 68 um, mirror bank 118 by 253 um, buffer 111 by 274 um).
+     - The plan gave the drawn core (pump, mirror bank and buffer) about 100 by 100 um. Drawn with legs of at least 90 and 40 um2 in common-centroid arrays with dummies at both ends, the 7.7 pF DUM decap, the 1 pF cascode-bias decaps and the buffer's bottom sources, the three cells take about 60,000 um2 (pump 88 by 74 um, mirror bank 118 by 253 um, buffer 96 by 249 um, from `signoff run signoff/chasp_core.toml` on the third build).
      - low
      - The area budget of the core is revised to about 70,000 um2. No matching area or decap is cut to meet the old figure.
      - the area figures of the chasp_core sign-off (chasp_pump.area_um2, chasp_mirror.area_um2, chasp_buf.area_um2)
@@ -107,6 +107,16 @@ The plan was reviewed against the specification before design work began, with c
      - low
      - The bench feeds IREF from a source with about 100 mV of compliance that follows the supply ramp, so the reference current rises with the supply.
      - startup at every corner
+   * - V6
+     - The plan gave the buffer about 150 uA, of which 30 uA idles in the output stage. At 30 uA the output pole sat near 22 MHz and the Miller zero near 12 MHz, below the 16 MHz crossover, so DUM took about 20 ns to recover from a step of load current and range_settle read 31 to 33 ns extracted. The same slow recovery made the charge bench wait twenty cycles at each phase error, the longest run of the sign-off.
+     - high
+     - The output idles near 120 uA and the buffer draws about 240 uA at tt, with 2.9 pF Miller capacitors, 3.2 kohm zero resistors and a 22 to 23 MHz crossover. The power row, already missed by the PFD and drivers, moves further out.
+     - range_settle and buffer_pm at every corner, power
+   * - V7
+     - The plan's CPU time of CI (140 CPU minutes in the first build) does not hold once the pump, mirror bank and buffer are extracted. The extracted cells hold close to 400 transistors against 137 in their schematics, because each drawn finger is a device of its own, so each time step costs about twice as much, and the sign-off of the second build needed about 460 CPU minutes with the charge runs stopped at the 30-minute limit of a run.
+     - high
+     - The buffer of V6 cuts the settling that the charge, currents and offset benches wait for (ten cycles instead of twenty a phase error, a shorter first step), and the offset search closes its 1 ps bracket in four runs of three cycles. The run time of the whole sign-off is measured in CI and reported with each landing.
+     - the CI run time of each landing
    * - D1
      - The range switches put about 0.55 pF on src_p and src_n, against 120 fF. Each node takes its capacitance times V(OUT) - V(DUM) per pulse, so the pump's gain read 9% high, the function figure 19.5% at tt and 32.7% at ss_cold, and each mV of buffer offset cost 3.5 to 5.5 ps, which gave 9.6 ps of sampled offset.
      - high

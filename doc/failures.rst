@@ -159,11 +159,23 @@ Folded stack short of headroom at ff_hot
 Floating nodes with EN low at ss_cold
    The rebuilt stack made the function bench's operating point fail at ss_cold with EN low ("timestep too small" at node iref), because with every buffer branch off, DUM, the folded nodes and the dump-side cascode sources of the mirror bank float on leakage. A 1/0.13 um NMOS tying DUM to OUT while EN is low made it converge, but the same sizes read 21.5% of function_tt with that switch and 15.1% without it, a difference not traced.
 
+Buffer, third build
+-------------------
+
+Miller zero below the crossover
+   The second build's buffer put its Miller zero (5 kohm, 4 pF) near 12 MHz, below the 16 MHz crossover, and its output pole (1.09 mS of output gm over the 7.7 pF on DUM) near 22 MHz. With the loop closed this leaves a pole near 8 MHz (about 20 ns) that nearly cancels in the follower's own transfer but shows in full when DUM takes a step of load current, as at a RANGE edge or when the pulses start. The area under the DUM error after a load step is Cc/(gm1 gm2) times the step, so a faster DUM needs a higher crossover and more output gm, not only a moved zero. At ff_hot the cascodes of the folded stack also ran with 20 to 30 mV across them, so the gain fell to 55 dB and the coupling from DUM to OUT rose from 0.73 to 1.5 pF. The output now idles near 120 uA, the Miller capacitors are 2.9 pF with about 3.2 kohm, the NMOS input pair has half its former area (240 um2 a device), and the bottom sources (100/5 um) and top sources (20/0.75 um) leave the cascodes their headroom at ff_hot. Extracted, range_settle reads 19, 17 and 17 ns at tt, ss_cold and ff_hot, the buffer bench 84.8, 79.8 and 78.8 degrees with a 22 to 23 MHz crossover at tt and 605 to 649 fF of coupling, and DUM sits within 0.28 mV of OUT with the pump held at ff_hot. The buffer draws 240 uA at tt against 159 uA before. The charge per cycle now settles within 0.1 fC by the tenth cycle after the pulses start, against about twenty before, so the charge bench measures the tenth cycle.
+
+Offset spread over OUT uncovered at ff_hot
+   With the folded stack out of triode, DUM sits within 0.04 mV of OUT in the offset bench at ff_hot instead of 2.8 to 3.0 mV above it, and the extracted offset there moved from 0.47, 3.33 and 7.18 ps to 3.60, 5.74 and 9.50 ps at OUT 0.4, 0.55 and 0.7 V. The old DUM error had shifted the pump's own spread over OUT by about 3 ps. The spread (5.9 ps over OUT) belongs to the pump and drivers, so no constant DUM error can put all three points under 6 ps.
+
+Short staircase in the currents bench
+   A currents bench with 25 ns steps read the low-range mismatch at 6.5% at tt and 18.3% at ss_cold (extracted) against 0.55% and 0.25% with 50 ns steps, because DUM had not followed the 50 mV step of OUT when the current was averaged. The steps stay 50 ns long, and only the first one, whose figures agree within 0.05% at 60 and 150 ns, was shortened.
+
 Drawn core
 ----------
 
 Area of the drawn core
-   The plan gave the core about 100 by 100 um. The drawn cells are 81 by 68 um (pump with the 6.5 pF DUM decap), 118 by 253 um (mirror bank) and 111 by 274 um (buffer), about 66,000 um2 together. The legs of at least 90 and 40 um2, their common-centroid arrays with dummies at both ends, the 1 pF bias decaps and the buffer's 500 um2 bottom sources set that area. The budget is revised in the design review.
+   The plan gave the core about 100 by 100 um. The drawn cells of the second build were 88 by 74 um (pump with the 7.7 pF DUM decap), 118 by 253 um (mirror bank) and 111 by 274 um (buffer), about 66,000 um2 together. The buffer of the third build is 96 by 249 um. The legs of at least 90 and 40 um2, their common-centroid arrays with dummies at both ends, the 1 pF bias decaps and the buffer's 500 um2 bottom sources set that area. The budget is revised in the design review.
 
 Fault planted in a drawn cell not caught
    The planted fault that ties the down-leg cascode gates to the up cascode bias patches netlist/chasp_mirror.sp. Once the mirror bank was simulated from its drawing, the fault check extracted the unchanged layout of the copy, mismatch_low did not move, and the sign-off failed on the fault check. The fault entry now redraws the copy's layout (`make layout`) after the patch. In a run of the fault check on a clone of this landing, the patched copy read mismatch_low of 3.18% at tt, 128.5% at ss_cold and 4.75% at ff_hot (extracted).
@@ -212,6 +224,7 @@ offset (at most 6 ps at OUT 0.4, 0.55 and 0.7 V, every corner)
    4. All last stages strong both ways, dummy branches timed inside the output pulse: the charge spread over the corners, because the up dummy branch (inversion, transmission gate, inversion) and the down one (three inversions) scale differently. Not kept.
    5. Up switch-off overlap held near 12 to 15 ps, up and down dummy windows shortened: 3.21, 5.16 and 3.01 ps at tt, 1.08, 3.28 and 2.47 ps at ss_cold, but 8.09, 11.76 and 13.95 ps at ff_hot. Not kept.
    6. Down dummy window sized to follow the up window over the corners: 6.73, 2.29 and 1.72 ps at tt, 1.51, 2.82 and 2.90 ps at ss_cold, 7.52, 3.03 and 4.92 ps at ff_hot. Kept. Extracted, the worst point is 4.48 ps at tt, 3.10 ps at ss_cold and 7.18 ps at ff_hot, where DUM sits about 3 mV above OUT in the measured cycle.
+   7. Buffer of the third build (range_settle attempt 10), extracted: 0.04, 2.32 and 4.85 ps at tt, 3.18, 2.13 and 2.00 ps at ss_cold, 3.60, 5.74 and 9.50 ps at ff_hot. DUM no longer hides the pump's spread over OUT at ff_hot.
 
 function (at most 20% at every corner)
    1. First build: 32.7% at ss_cold.
@@ -223,7 +236,13 @@ range_settle (at most 20 ns, every corner; 17 ns at tt in the first build)
    1. DUM decap of 4, 6.5 and 9 pF with the new mirror bank: 29, 23 and 27 ns at tt.
    2. Buffer zero resistors and Miller capacitors moved, DUM decap of 4 pF, output devices twice as wide, 2 pF on the input-pair tails: 29 to 35 ns in a short copy of the deck, none kept.
    3. Buffer stack rebuilt with 5 pF Miller capacitors and 4 kohm: 17 ns at tt, 27 ns at ss_cold, 23 ns at ff_hot. With 4.7 pF and a 0.25 um output NMOS: 17, 25 and 21 ns, but function_tt rose to 22.8%. Not kept.
-   4. Buffer output idle back at 105 uA with the first build's 2.4 pF and 2.5 kohm compensation, on the drivers of offset attempt 6 and the extracted core: 25 ns at tt (buffer margin 61.4 degrees at tt and 57.0 at ff_hot, power 1.359 mW). Not kept. The 25, 25 and 29 ns of the committed buffer stand.
+   4. Buffer output idle back at 105 uA with the first build's 2.4 pF and 2.5 kohm compensation, on the drivers of offset attempt 6 and the extracted core: 25 ns at tt (buffer margin 61.4 degrees at tt and 57.0 at ff_hot, power 1.359 mW). Not kept.
+   5. Output idle doubled, Miller capacitors 2 pF, zero resistors 4 kohm: 29 ns at ff_hot on the schematic, where the cascodes stayed in triode (gain 59.5 dB, coupling 1.9 pF).
+   6. Output idle tripled, 2 pF and about 3.2 kohm: 21 ns at tt and 27 ns at ff_hot in a short deck of the pump, mirror bank and buffer driven by ideal gate pulses (25 ns at tt for the committed buffer, as in the sign-off deck).
+   7. As 6 with the folded stack given headroom (bottom sources 100/5 um, top sources 20/0.75 um, cascode-bias diodes 3 um wide): 19, 17 and 21 ns at tt, ss_cold and ff_hot in the short deck, gain 81 dB and coupling 0.76 pF at ff_hot.
+   8. As 7 with the output idle four times: 17 ns at tt on the schematic, but 33 ns at tt extracted, where the charge per cycle rang with a period near 18 ns (buffer margin 61.1 degrees extracted at 29 to 31 MHz).
+   9. As 8 with the NMOS input pair at half its area: 19 ns at tt extracted.
+   10. As 9 with 2.9 pF Miller capacitors and about 3.2 kohm: 19, 17 and 17 ns at tt, ss_cold and ff_hot, extracted. Met, and kept (see the third build of the buffer).
 
 reset_width (at most 150 ps at both ends of the temperature range, every corner)
    1. First build: 170 ps at ss_cold.
