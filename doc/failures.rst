@@ -202,6 +202,15 @@ charge_high and charge_low (at most 1.0)
    7. The same with a faster reset path for a 95 ps overlap: the driver chain became the runt, 5.6 to 8.0 at tt in the copy. Not kept.
    8. Drivers rebuilt with one shared inverter a side and every stage skewed, reset stacks narrowed: 1.10 and 0.74 at tt, 1.32 and 0.99 at ff_hot, step 3.3 ps. The offset then reached 16.2 ps (see offset).
    9. Last driver stages strong both ways for the offset: 2.15 and 1.55 at tt, step 4.6 ps. Kept for the offset. The charge bench takes 14 to 18 minutes a corner, so the corners of this design were not run before the sign-off.
+   In the attempts below, a short copy of the charge deck (five settling cycles, errors of 0, 10, 20 and 50 ps of either sign, tt, schematic) read 2.13 for the committed drivers against 2.16 from the full bench. Across every PFD change tried, the ratio followed the zero-error pulse width W at the PFD outputs: 3.25 at 88 ps, 2.13 at 98 ps, 1.25 to 1.33 near 107 ps, 0.93 to 0.99 at 114 ps and 0.48 at 123 ps. At the same W, sizing moved it by 0.1 or less. The drivers slow with the corner as W does, so the rows need about 1.2 times the W that reset_width allows at ss_cold, unless the driver chains settle faster at the same W. At 50 ps of error the excess at tt is a 2.5 to 3 ps step at the PFD outputs (the reset fires 8.8 ps sooner after the late edge once the early edge has set the inner nodes of the reset stacks), about 4 ps from driver stages whose start edge does not settle within the pulse (dn_a with 26 um of gate load, up_m driven by a 4 um NMOS), and about 2 ps lost by the late pulse in the same stages.
+   10. Output NAND pull-down stacks from 10 to 14 um: 0.99 in the short copy, but W grew from 98.3 to 114 ps, about 170 ps at ss_cold against the 150 ps of reset_width. With W brought back to 98 ps by wider reset stacks or a stronger release PMOS: 2.03 to 2.09. Not kept.
+   11. Reset stacks at 6 and 8 um with the delay PMOS narrowed to hold W: 2.35 and 2.92. Stacks at 2.5 um with lighter loads on rq and rd1: 1.45, but W rose to 105.8 ps. Not kept.
+   12. Less gate load on dn_a: 1.63 in the short copy, but the down dummy window stopped following the up one over the corners, and the zero crossing of the charge moved to about 10 ps at ss_cold. Not kept.
+   13. First driver stage as a NAND of the PFD output and a copy delayed by two inverters: 1.79 at best, because the delay inverters loaded UP_N and DN_N and the step at the PFD outputs grew from 2.5 to 4.3 ps. Not kept.
+   14. First driver PMOS 16 um, up dummy-on NMOS 9 um, edge-gate NMOS 1 um, its feedback PMOS 0.5 um and the input PMOS 2.5 um: 1.83 and 1.55 at tt (full bench), but at ss_cold the 1 um edge gates lost an edge at 400 ps and the bench could not measure. Not kept.
+   15. As 14 with the edge-gate NMOS back at 2.235 um: 2.04 and 1.50 at tt, 3.14 and 3.09 at ss_cold (full bench). Not kept.
+   16. Committed drivers with the buffer of the third build, extracted: 1.86 and 0.81 at tt.
+   Meeting these rows also conflicts with the offset row at ff_hot. There the zero-error charge is +0.92 fC at OUT 0.4 V and -0.69 fC at 0.7 V on the schematic (+0.88 and -0.22 fC at tt), so with a clean slope of Icp through zero that spread alone gives at least 8 ps of offset at ff_hot. The step near zero steepens the slope to about 0.13 fC/ps, which holds the present offset figures down. The spread of the zero-error charge over OUT has to shrink first. At ss_cold the up on-time at the switch gates grows by only 93 ps between errors of 200 and 400 ps, and the short copy read 32.5 and -30.0 fC at plus and minus 400 ps against about 40 fC; whether the PFD or the measured window causes this was not traced.
 
 power (at most 1.0 mW)
    1. First drivers: 1.03 mW, then 1.27 mW with the infeasible search, of which the PFD alone drew 354 uA.
@@ -210,6 +219,8 @@ power (at most 1.0 mW)
    4. Revised search with a limit of 0.8 pC a cycle on the PFD and drivers, buffer idle near 30 uA: 1.155 mW, the PFD and drivers 0.788 mW (1.31 pC a cycle).
    5. Drivers rebuilt for the late pulse: 1.179 mW, the PFD and drivers 0.824 mW (1.37 pC).
    6. Last driver stages strong both ways for the offset: 1.262 mW, the PFD and drivers 0.895 mW (1.49 pC). With the buffer idle back at 105 uA the same run read 1.359 mW, and that change did not help range_settle, so it was not kept.
+   7. Input and feedback PMOS of the PFD's edge gates cut (charge attempt 14): 1.494 pC a cycle against 1.492 pC in the short copy, no saving. Not kept.
+   8. Buffer of the third build, extracted: 1.367 mW, the PFD and drivers 0.902 mW (1.50 pC a cycle), the buffer about 240 uA.
 
 offset_mc (at most 6 ps)
    1. First drivers: 21.9 ps worst of 60.
@@ -243,6 +254,11 @@ range_settle (at most 20 ns, every corner; 17 ns at tt in the first build)
    8. As 7 with the output idle four times: 17 ns at tt on the schematic, but 33 ns at tt extracted, where the charge per cycle rang with a period near 18 ns (buffer margin 61.1 degrees extracted at 29 to 31 MHz).
    9. As 8 with the NMOS input pair at half its area: 19 ns at tt extracted.
    10. As 9 with 2.9 pF Miller capacitors and about 3.2 kohm: 19, 17 and 17 ns at tt, ss_cold and ff_hot, extracted. Met, and kept (see the third build of the buffer).
+   11. From the second build's buffer, tried beside attempts 5 to 10 from the DUM side: a 300 ohm and 16 pF damping branch from DUM to VSS beside the decap. 29 ns at tt on the schematic, where the branch left a tail of 0.1 to 0.5 fC that decays over 30 ns. Not kept.
+   12. The PMOS input pair's well at VDD instead of its common source: coupling 599 fF against 707 fF (schematic, tt), 25 ns at tt. Not kept.
+   13. The same with the NMOS input pair at half its area: 19 ns at tt, 29 ns at ss_cold and 27 ns at ff_hot, extracted, where the error overshoots at ss_cold and decays slowly at ff_hot with the buffer's gain at 55 to 57 dB. Not kept.
+   14. The NMOS input pair at half its area alone: 15 ns at tt on the schematic, but 25 ns at tt and 29 ns at ss_cold extracted, since the drawn wiring adds about 120 fF between INN and INP. Not kept.
+   15. Short, wide input pairs: 31 ns at tt extracted, with more overshoot. Not kept.
 
 reset_width (at most 150 ps at both ends of the temperature range, every corner)
    1. First build: 170 ps at ss_cold.
