@@ -66,7 +66,7 @@ The plan was reviewed against the specification before design work began, with c
      - The widest overlap (ss, 1.08 V, 105 C) and the narrowest (ff, 1.32 V, -40 C) fall outside the three locked corners.
      - medium
      - reset_width holds at both ends of the temperature range at every corner, and the offset and charge benches run once at those crossings before the corners close.
-     - reset_width; the crossing runs (make crossings) are not recorded yet (signoff/pending)
+     - reset_width; runs/crossings/record.md (reset and offset at seven further corners). The charge bench is not in the crossing runner (signoff/pending)
    * - R12
      - Two extra delay stages add about 30 ps to a 60 ps overlap and stay under 150 ps, so the planted reset fault would pass.
      - medium
@@ -135,7 +135,7 @@ The plan was reviewed against the specification before design work began, with c
    * - D4
      - The PFD and drivers switched about 1.1 pF, with no term for it in the search, and the buffer idled 105 uA in its output, so power read 1.51 mW against 1.0 mW.
      - high
-     - The search holds the supply charge of the PFD and drivers to 0.8 pC per cycle, the buffer's class-AB output idles near 30 uA, and the power bench prints the PFD and driver share beside the total.
+     - The search holds the supply charge of the PFD and drivers to 0.8 pC per cycle, the buffer's class-AB output idled near 30 uA until V6 moved it to about 120 uA for range_settle, and the power bench prints the PFD and driver share beside the total.
      - power, and the charge limit in the recorded sizing run. Power is still open, the PFD and drivers drawing about 1.5 pC a cycle (signoff/pending).
    * - D5
      - The charge bench fitted Icp from its own end points, so a pump 15% high at every error read a ratio of 0.
@@ -156,9 +156,9 @@ The plan was reviewed against the specification before design work began, with c
      - The up path drops about 86 mV at ss_cold, and the worst crossing (ss, 1.08 V, 105 C) was never run.
      - medium
      - Each block's shortest bench runs once at the crossings of the operating ranges, and a miss is mended and kept as a row or listed.
-     - the recorded crossing runs (make crossings), not recorded yet (signoff/pending)
+     - runs/crossings/record.md: the up path's currents meet their rows at ss, 1.08 V, 105 C, and the offset misses at ff, 1.08 V, 105 C (listed in signoff/pending)
    * - D9
      - The offset bench interpolated between 0 and 10 ps across the charge step, so the reported crossing could sit several ps from a closed loop's lock point.
      - medium
-     - The deck brackets the zero of the net charge and narrows the bracket by a guarded false-position search to 1 ps, and the figure is its middle, within 0.5 ps of the crossing.
+     - The deck brackets the zero of the net charge and narrows the bracket by guarded secant steps to 1 ps, and the figure is its middle, within 0.5 ps of the crossing.
      - offset and offset_mc, and the offset measurement's tests

@@ -227,6 +227,7 @@ offset_mc (at most 6 ps)
    2. Revised search and the faster buffer: 9.46 ps worst of 60, 11 samples above 6 ps.
    3. DUM decap of 4 pF, in the final sign-off run: 9.56 ps worst of 60.
    4. Second build: the nominal offset, extracted, is 4.48 ps at tt, 3.10 ps at ss_cold and 7.18 ps at ff_hot, so with the random timing of the PFD and drivers (sigma near 3.5 ps in the first build) the sampled row stays out of reach until the nominal offset and the random timing both come down. The sampled figure of this build is the one of the sign-off run.
+   5. Buffer of the third build, in the sign-off run of `make test` on a clean clone: 12.86 ps worst of 60, 15 samples above 6 ps (12.56 ps with the second build's buffer).
 
 offset (at most 6 ps at OUT 0.4, 0.55 and 0.7 V, every corner)
    1. First build: 3.22 ps at tt, 7.6 ps at ss_cold.

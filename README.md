@@ -35,29 +35,31 @@ The top cell is `.subckt chasp REF FB IREF RANGE EN OUT VDD VSS` in netlist/chas
 
 ## Results
 
-The pump, the mirror bank and the buffer are drawn and extracted (capacitance only) in every row of signoff/chasp.toml; the PFD, the drivers and the loop filter stay schematics with wire-load estimates. Figures marked extracted come from the part of the sign-off run of `make test` in a clean clone of this landing that had finished when this text was written (currents, offset, reset, settle and function at tt and ss_cold), or from `signoff sim` of one bench and corner on the same configuration. Figures marked schematic come from `signoff sim` on the same PFD and drivers before the core was extracted. The sampled rows ran 20 fixed-seed mismatch samples at tt. Rows still open stand in signoff/pending with their reasons, and doc/failures.rst records the attempts at each.
+The pump, the mirror bank and the buffer are drawn and extracted (capacitance only) in every row of signoff/chasp.toml; the PFD, the drivers and the loop filter stay schematics with wire-load estimates. Every figure below comes from `signoff sim signoff/chasp.toml BENCH --corner CORNER --samples 0` on the netlists of this landing, with the core drawn by `make layout` and extracted, except the sampled rows, which come from the sign-off run of `make test` in a clean clone (20 fixed-seed mismatch samples at tt). Rows still open stand in signoff/pending with their reasons, and doc/failures.rst records the attempts at each. The same benches at seven further corners (supply, temperature and passives at opposite extremes) are in runs/crossings/record.md.
 
-| Row | Limit | tt | ss_cold | ff_hot | View | State |
-|---|---|---|---|---|---|---|
-| mismatch_high | at most 4% | 0.73% | 2.05% | 1.81% | extracted | met |
-| mismatch_low | at most 4% | 1.90% | 1.19% | 1.30% | extracted | met |
-| mismatch_high_mc | at most 4% | 1.07% (worst of 20) | | | extracted | met |
-| mismatch_low_mc | at most 4% | 3.51% (worst of 20) | | | extracted | met |
-| range_high | at most 10% | 0.84% | 2.27% | 4.66% | extracted | met |
-| range_low | at most 10% | 1.68% | 0.49% | 5.49% | extracted | met |
-| charge_high | at most 1.0 | 2.15 | | | schematic | open |
-| charge_low | at most 1.0 | 1.55 | | | schematic | open |
-| offset | at most 6 ps | 4.48 ps | 3.10 ps | 7.18 ps | extracted | open at ff_hot |
-| offset_mc | at most 6 ps | 12.56 ps (worst of the sampled runs) | | | extracted | open |
-| reset_width | at most 150 ps | 95.1, 100.6 ps | 146.0, 146.9 ps | 65.6, 71.1 ps | schematic, at -40 and 105 C | met |
-| range_settle | at most 20 ns | 31 ns | 33 ns | 33 ns | extracted | open |
-| buffer_pm | at least 55 deg | 74.6 deg | 75.3 deg | 79.8 deg | tt extracted, corners schematic | met |
-| startup | at most 1000 ns | 0 ns | 36 ns | not run on this design before the sign-off | extracted | met at tt and ss_cold |
-| power | at most 1.0 mW | 1.26 mW | | | schematic | open |
-| function_tt | at most 20% | 18.8% | | | extracted | met |
-| function | at most 20% | 18.8% | 10.1% | 26.3% | extracted | open at ff_hot |
+| Row | Limit | tt | ss_cold | ff_hot | State |
+|---|---|---|---|---|---|
+| mismatch_high | at most 4% | 0.77% | 0.31% | 0.99% | met |
+| mismatch_low | at most 4% | 0.55% | 0.25% | 0.85% | met |
+| mismatch_high_mc | at most 4% | 1.49% (worst of 20) | | | met |
+| mismatch_low_mc | at most 4% | 2.14% (worst of 20) | | | met |
+| range_high | at most 10% | 0.67% | 0.37% | 4.69% | met |
+| range_low | at most 10% | 0.66% | 0.50% | 4.77% | met |
+| charge_high | at most 1.0 | 1.86 | 2.30 | 2.79 | open |
+| charge_low | at most 1.0 | 0.81 | 2.33 | 1.47 | open at ss_cold and ff_hot |
+| offset | at most 6 ps | 4.77 ps | 3.18 ps | 9.50 ps | open at ff_hot |
+| offset_mc | at most 6 ps | 12.86 ps (worst of 60, 15 above 6 ps) | | | open |
+| reset_width | at most 150 ps | 95.1, 100.6 ps | 146.0, 146.9 ps | 65.6, 71.1 ps | met (at -40 and 105 C) |
+| range_settle | at most 20 ns | 19 ns | 17 ns | 17 ns | met |
+| buffer_pm | at least 55 deg | 84.8 deg | 79.8 deg | 78.8 deg | met |
+| startup | at most 1000 ns | 0 ns | 36 ns | 0 ns | met |
+| power | at most 1.0 mW | 1.37 mW | | | open |
+| function_tt | at most 20% | 8.3% | | | met |
+| function | at most 20% | 8.3% | 2.96% | 4.73% | met |
 
-The drawn core signs off on its own (signoff/chasp_core.toml, SIGNOFF PASS): zero DRC errors and an LVS match for each cell, and the drawn buffer's phase margin is 68.4 degrees with the drawn mirror bank and pump as its bias and load. The cells measure 88 by 74 um (pump with its 7.7 pF DUM decap), 118 by 253 um (mirror bank) and 111 by 274 um (buffer). The nearest N+ area lies 11.0 um from a substrate tie (8.98 um of margin on LU.b), and the tightest wide-metal spacing keeps 0.45 um of margin (M1.e). The extracted source nodes are 101 fF (src_p) and 146 fF (src_n) at tt. The planted layout fault (a mirror leg's drain on the wrong net) is caught by the drawn core's LVS. The planted cascode-bias and reset-delay faults are judged by the sign-off of the circuit, whose run on this landing had not finished when this text was written.
+The offset at ss_cold comes from the bench of the previous commit, which measured one cycle later and read the same figures within 0.1 ps at tt and ff_hot. The worst offset point lies at OUT 0.7 V at tt and ff_hot, and the power at tt splits into 0.90 mW for the PFD and drivers (1.50 pC a cycle) and the rest for the mirror bank, pump and buffer (about 240 uA).
+
+The drawn core signs off on its own (signoff/chasp_core.toml, SIGNOFF PASS): zero DRC errors and an LVS match for each cell, and the drawn buffer's phase margin is 78.8 degrees with the drawn mirror bank and pump as its bias and load. The cells measure 88 by 74 um (pump with its 7.7 pF DUM decap), 118 by 253 um (mirror bank) and 96 by 249 um (buffer). The nearest N+ area lies 11.0 um from a substrate tie (8.98 um of margin on LU.b), and the tightest wide-metal spacing keeps 0.45 um of margin (M1.e). The extracted source nodes are 101 fF (src_p) and 146 fF (src_n) at tt. The planted layout fault (a mirror leg's drain on the wrong net) is caught by the drawn core's LVS, and the planted cascode-bias and reset-delay faults by the sign-off of the circuit. The whole of `make test` on a clean clone of this landing, started with an empty HOME, ended SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the circuit, with both planted circuit faults caught, in 46 minutes on 8 cores, against the 30 minutes that CI aims at. The sign-off of the circuit took 43 minutes of that, 16,400 CPU seconds of ngspice, of which the sampled offset runs took 4,100 and the charge runs 3,950.
 
 ## Use
 
