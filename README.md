@@ -59,7 +59,7 @@ The pump, the mirror bank and the buffer are drawn and extracted (capacitance on
 
 The offset at ss_cold comes from the bench of the previous commit, which measured one cycle later and read the same figures within 0.1 ps at tt and ff_hot. The worst offset point lies at OUT 0.7 V at tt and ff_hot, and the power at tt splits into 0.90 mW for the PFD and drivers (1.50 pC a cycle) and the rest for the mirror bank, pump and buffer (about 240 uA).
 
-The drawn core signs off on its own (signoff/chasp_core.toml, SIGNOFF PASS): zero DRC errors and an LVS match for each cell, and the drawn buffer's phase margin is 78.8 degrees with the drawn mirror bank and pump as its bias and load. The cells measure 88 by 74 um (pump with its 7.7 pF DUM decap), 118 by 253 um (mirror bank) and 96 by 249 um (buffer). The nearest N+ area lies 11.0 um from a substrate tie (8.98 um of margin on LU.b), and the tightest wide-metal spacing keeps 0.45 um of margin (M1.e). The extracted source nodes are 101 fF (src_p) and 146 fF (src_n) at tt. The planted layout fault (a mirror leg's drain on the wrong net) is caught by the drawn core's LVS, and the planted cascode-bias and reset-delay faults by the sign-off of the circuit. The whole of `make test` on a clean clone of this landing, started with an empty HOME, ended SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the circuit, with both planted circuit faults caught, in 46 minutes on 8 cores, against the 30 minutes that CI aims at. The sign-off of the circuit took 43 minutes of that, 16,400 CPU seconds of ngspice, of which the sampled offset runs took 4,100 and the charge runs 3,950.
+The drawn core signs off on its own (signoff/chasp_core.toml, SIGNOFF PASS): zero DRC errors and an LVS match for each cell, and the drawn buffer's phase margin is 78.8 degrees with the drawn mirror bank and pump as its bias and load. The cells measure 88 by 74 um (pump with its 7.7 pF DUM decap), 118 by 253 um (mirror bank) and 96 by 249 um (buffer). The nearest N+ area lies 11.0 um from a substrate tie (8.98 um of margin on LU.b), and the tightest wide-metal spacing keeps 0.45 um of margin (M1.e). The extracted source nodes are 101 fF (src_p) and 146 fF (src_n) at tt. The planted layout fault (a mirror leg's drain on the wrong net) is caught by the drawn core's LVS, and the planted cascode-bias and reset-delay faults by the sign-off of the circuit. The whole of `make test` on a clean clone of this landing, started with an empty HOME, ended SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the circuit, with both planted circuit faults caught, in 46 minutes on 8 cores, against the 30 minutes that CI aims at. The sign-off of the circuit took about 45 minutes of that (the spec check 43 minutes, about 16,500 CPU seconds of ngspice), of which the sampled offset runs took 4,100 and the charge runs 3,950.
 
 ## Use
 
