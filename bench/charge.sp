@@ -36,8 +36,8 @@ set num_threads=1
 save vsense#branch vsense_up#branch vsense_dn#branch gp_out gn_out vdd
 
 * measured cycle after the settling cycles
-* At 400 ps the tenth cycle lies within 0.1 fC (high range) and 0.04 fC (low range) of the
-* cycles after it at tt, extracted, where the row's band is 4 fC and 1 fC.
+* At 400 ps the tenth cycle lies within 0.16 fC (high range) and 0.04 fC (low range) of the
+* next five cycles at tt, extracted, where the row's band is 4 fC and 1 fC.
 let settling = 10
 let window_from = 2n*settling + 0.5n
 set window_from = "$&window_from"

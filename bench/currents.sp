@@ -21,8 +21,8 @@ xdut ref fb iref range en out vdd 0 chasp
 
 * output staircase, 0.4 to 0.7 V in 50 mV steps of 50 ns after 60 ns at 0.4 V
 * While dum follows a step, the current that the buffer's input pairs pass reaches OUT. Steps of
-* 25 ns read the low range up to 3% off the 50 ns steps at tt, extracted, while 60 ns at 0.4 V
-* reads within 0.05% of 150 ns there at tt and ss_cold.
+* 25 ns read the low range up to 4% off the 50 ns steps at tt, extracted, while 60 ns at 0.4 V
+* reads within 0.06% of 150 ns there at tt and ss_cold.
 vsense out out_held 0
 vout out_held 0 pwl(0 {vfirst} 1n 0.4 60n 0.4 61n 0.45 110n 0.45 111n 0.5 160n 0.5 161n 0.55 210n 0.55
 + 211n 0.6 260n 0.6 261n 0.65 310n 0.65 311n 0.7 360n 0.7)

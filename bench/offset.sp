@@ -10,7 +10,8 @@ xen en 0 bench_pin level=1 at=0 from=1
 xrange range 0 bench_pin level=1 at=0 from=1
 
 * fb lags ref by the phase error; the cycle of the third REF edge is measured, since from
-* there on the charge per cycle drifts by under 0.01 fC (0.1 ps) over 13 more cycles at tt, extracted
+* there on the charge per cycle at zero error moves by at most 0.014 fC (0.14 ps) over 13 more
+* cycles at tt, extracted
 xref ref 0 bench_clock delay=1n
 xfb fb 0 bench_clock delay={1n + lag}
 
