@@ -163,13 +163,13 @@ Buffer, third build
 -------------------
 
 Miller zero below the crossover
-   The second build's buffer put its Miller zero (5 kohm, 4 pF) near 12 MHz, below the 16 MHz crossover, and its output pole (1.09 mS of output gm over the 7.7 pF on DUM) near 22 MHz. With the loop closed this leaves a pole near 8 MHz (about 20 ns) that nearly cancels in the follower's own transfer but shows in full when DUM takes a step of load current, as at a RANGE edge or when the pulses start. The area under the DUM error after a load step is Cc/(gm1 gm2) times the step, so a faster DUM needs a higher crossover and more output gm, not only a moved zero. At ff_hot the cascodes of the folded stack also ran with 20 to 30 mV across them, so the gain fell to 55 dB and the coupling from DUM to OUT rose from 0.73 to 1.5 pF. The output now idles near 120 uA, the Miller capacitors are 2.9 pF with about 3.2 kohm, the NMOS input pair has half its former area (240 um2 a device), and the bottom sources (100/5 um) and top sources (20/0.75 um) leave the cascodes their headroom at ff_hot. Extracted, range_settle reads 19, 17 and 17 ns at tt, ss_cold and ff_hot, the buffer bench 84.8, 79.8 and 78.8 degrees with a 22 to 23 MHz crossover at tt and 605 to 649 fF of coupling, and DUM sits within 0.28 mV of OUT with the pump held at ff_hot. The buffer draws 240 uA at tt against 159 uA before. The charge per cycle now settles within 0.1 fC by the tenth cycle after the pulses start, against about twenty before, so the charge bench measures the tenth cycle.
+   The second build's buffer put its Miller zero (5 kohm, 4 pF) near 12 MHz, below the 16 MHz crossover, and its output pole (1.09 mS of output gm over the 7.7 pF on DUM) near 22 MHz. With the loop closed this leaves a pole near 8 MHz (about 20 ns) that nearly cancels in the follower's own transfer but shows in full when DUM takes a step of load current, as at a RANGE edge or when the pulses start. The area under the DUM error after a load step is Cc/(gm1 gm2) times the step, so a faster DUM needs a higher crossover and more output gm, not only a moved zero. At ff_hot the cascodes of the folded stack also ran with 20 to 30 mV across them, so the gain fell to 55 dB and the coupling from DUM to OUT rose from 0.73 to 1.5 pF. The output now idles near 120 uA, the Miller capacitors are 2.9 pF with about 3.2 kohm, the NMOS input pair has half its former area (240 um2 a device), and the bottom sources (100/5 um) and top sources (20/0.75 um) leave the cascodes their headroom at ff_hot. Extracted, range_settle reads 19, 17 and 17 ns at tt, ss_cold and ff_hot, the buffer bench 84.8, 79.8 and 78.8 degrees with a 22 to 23 MHz crossover at tt and 605 to 649 fF of coupling, and DUM sits within 0.28 mV of OUT with the pump held at ff_hot. The buffer draws 240 uA at tt against 159 uA before. At 400 ps of error the charge per cycle now comes within 0.16 fC (high range) and 0.04 fC (low range) of the five cycles after it by the tenth cycle after the pulses start, where the second build needed about twenty, so the charge bench measures the tenth cycle.
 
 Offset spread over OUT uncovered at ff_hot
    With the folded stack out of triode, DUM sits within 0.04 mV of OUT in the offset bench at ff_hot instead of 2.8 to 3.0 mV above it, and the extracted offset there moved from 0.47, 3.33 and 7.18 ps to 3.60, 5.74 and 9.50 ps at OUT 0.4, 0.55 and 0.7 V. The old DUM error had shifted the pump's own spread over OUT by about 3 ps. The spread (5.9 ps over OUT) belongs to the pump and drivers, so no constant DUM error can put all three points under 6 ps.
 
 Short staircase in the currents bench
-   A currents bench with 25 ns steps read the low-range mismatch at 6.5% at tt and 18.3% at ss_cold (extracted) against 0.55% and 0.25% with 50 ns steps, because DUM had not followed the 50 mV step of OUT when the current was averaged. The steps stay 50 ns long, and only the first one, whose figures agree within 0.05% at 60 and 150 ns, was shortened.
+   A currents bench with 25 ns steps read the low-range mismatch at 6.5% at tt and 18.3% at ss_cold (extracted) against 0.55% and 0.25% with 50 ns steps, because DUM had not followed the 50 mV step of OUT when the current was averaged. The steps stay 50 ns long, and only the first one, whose figures agree within 0.06% at 60 and 150 ns, was shortened.
 
 Drawn core
 ----------
