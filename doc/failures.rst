@@ -191,6 +191,7 @@ function_tt (at most 20%)
    2. First feasible search on the revised limits (60 mV swing), buffer with the start-up aid: 38.7%.
    3. Search with the 20 mV swing limit and a 90 to 110 ps overlap: 20.2% (lagging block 209 fC, leading block -240 fC against 200 fC). Per cycle the in-phase charge is -0.56 fC, and the excess grows through each block with the lag of DUM behind OUT as the filter moves, to about -4 fC per cycle at 10 mV in the leading block. 
    4. DUM decap raised from 2 to 4 pF: 19.5% (a 1 pF decap gave 20.8%). The buffer's worst phase margin at ff_hot falls from 77 to 71 degrees. The remaining margin is small; a buffer that follows OUT more closely, or a margin on the late pulse under a phase error in the search, is the next step.
+   5. Buffer of the third build, in the sign-off run of `make test` on a clean clone: 8.30% at tt.
 
 charge_high and charge_low (at most 1.0)
    1. First drivers: 21.6 and 11.7 (Icp 130 uA high), from the runt pulses above.
@@ -220,7 +221,7 @@ power (at most 1.0 mW)
    5. Drivers rebuilt for the late pulse: 1.179 mW, the PFD and drivers 0.824 mW (1.37 pC).
    6. Last driver stages strong both ways for the offset: 1.262 mW, the PFD and drivers 0.895 mW (1.49 pC). With the buffer idle back at 105 uA the same run read 1.359 mW, and that change did not help range_settle, so it was not kept.
    7. Input and feedback PMOS of the PFD's edge gates cut (charge attempt 14): 1.494 pC a cycle against 1.492 pC in the short copy, no saving. Not kept.
-   8. Buffer of the third build, extracted: 1.367 mW, the PFD and drivers 0.902 mW (1.50 pC a cycle), the buffer about 240 uA.
+   8. Buffer of the third build, extracted: 1.367 mW, the PFD and drivers 0.902 mW (1.50 pC a cycle), the buffer about 240 uA in a short schematic deck of it at tt.
 
 offset_mc (at most 6 ps)
    1. First drivers: 21.9 ps worst of 60.
@@ -236,13 +237,14 @@ offset (at most 6 ps at OUT 0.4, 0.55 and 0.7 V, every corner)
    4. All last stages strong both ways, dummy branches timed inside the output pulse: the charge spread over the corners, because the up dummy branch (inversion, transmission gate, inversion) and the down one (three inversions) scale differently. Not kept.
    5. Up switch-off overlap held near 12 to 15 ps, up and down dummy windows shortened: 3.21, 5.16 and 3.01 ps at tt, 1.08, 3.28 and 2.47 ps at ss_cold, but 8.09, 11.76 and 13.95 ps at ff_hot. Not kept.
    6. Down dummy window sized to follow the up window over the corners: 6.73, 2.29 and 1.72 ps at tt, 1.51, 2.82 and 2.90 ps at ss_cold, 7.52, 3.03 and 4.92 ps at ff_hot. Kept. Extracted, the worst point is 4.48 ps at tt, 3.10 ps at ss_cold and 7.18 ps at ff_hot, where DUM sits about 3 mV above OUT in the measured cycle.
-   7. Buffer of the third build (range_settle attempt 10), extracted: 0.04, 2.32 and 4.85 ps at tt, 3.18, 2.13 and 2.00 ps at ss_cold, 3.60, 5.74 and 9.50 ps at ff_hot. DUM no longer hides the pump's spread over OUT at ff_hot.
+   7. Buffer of the third build (range_settle attempt 10), extracted: 0.04, 2.32 and 4.85 ps at tt, 3.18, 2.13 and 2.00 ps at ss_cold, 3.60, 5.74 and 9.50 ps at ff_hot, with the bench that measured the cycle of the fourth REF edge. The sign-off run of `make test` on a clean clone, with the committed bench, read 0.05, 2.32 and 4.77 ps at tt, 3.17, 2.14 and 2.03 ps at ss_cold and 3.61, 5.74 and 9.50 ps at ff_hot. DUM no longer hides the pump's spread over OUT at ff_hot.
 
 function (at most 20% at every corner)
    1. First build: 32.7% at ss_cold.
    2. Mirror bank with two cascodes a leg, 6.5 pF DUM decap: 7.06% at tt, 6.65% at ss_cold, 25.07% at ff_hot, where the buffer's gain is 55 to 57 dB and DUM sits 3.1 to 3.7 mV above OUT.
    3. Buffer stack rebuilt for headroom, with a switch that ties DUM to OUT while EN is low: 10.2% at ff_hot with DUM within 0.1 mV, but 21.5% at tt. Not kept.
    4. Drivers of offset attempt 6, 7.7 pF DUM decap, extracted: 18.8% at tt, 10.1% at ss_cold, 26.3% at ff_hot (DUM 4.6 mV above OUT).
+   5. Buffer of the third build (range_settle attempt 10), in the sign-off run of `make test` on a clean clone: 8.30% at tt, 2.96% at ss_cold, 4.73% at ff_hot. Met at every corner.
 
 range_settle (at most 20 ns, every corner; 17 ns at tt in the first build)
    1. DUM decap of 4, 6.5 and 9 pF with the new mirror bank: 29, 23 and 27 ns at tt.
