@@ -48,15 +48,15 @@ set window_start = "$&window_start"
 
 foreach span 1 0
 
-  * pump's own dc current at 0.55 V, up then down
+  * pump's own dc current at 0.55 V, up then down, 60 ns after the held edge (within 0.03% of 150 ns)
   alterparam span = $span
   alterparam held = 1
   foreach hold 1 0
     alterparam hold_up = $hold
     reset
-    tran 100p 150n
+    tran 100p 70n 0 1n
     unlet iout
-    meas tran iout avg vsense#branch from=140n to=150n
+    meas tran iout avg vsense#branch from=60n to=70n
     echo dc $span $hold $&iout
     destroy all
   end

@@ -9,9 +9,9 @@ iref vdd iref 10u
 xen en 0 bench_pin level=1 at=0 from=1
 xrange range 0 bench_pin level=1 at=0 from=1
 
-* fb lags ref by the phase error; the cycle of the third REF edge is measured, since from
-* there on the charge per cycle at zero error moves by at most 0.014 fC (0.14 ps) over 13 more
-* cycles at tt, extracted
+* fb lags ref by the phase error, and the cycle of the second REF edge is measured
+* Over the next four cycles the zero of the net charge moves by under 0.05 ps (linear between
+* -10 and +10 ps at tt sampled, ss_cold and ff_hot, OUT 0.4 and 0.7 V, extracted).
 xref ref 0 bench_clock delay=1n
 xfb fb 0 bench_clock delay={1n + lag}
 
@@ -33,16 +33,16 @@ let searching = 1
 while searching > 0
   alterparam lag = $low
   reset
-  tran 5p 6n 3.9n
+  tran 5p 4n 1.9n
   unlet q
-  meas tran q integ vsense#branch from=4n to=6n
+  meas tran q integ vsense#branch from=2n to=4n
   echo charge $low $&q
   set q_low = "$&q"
   alterparam lag = $high
   reset
-  tran 5p 6n 3.9n
+  tran 5p 4n 1.9n
   unlet q
-  meas tran q integ vsense#branch from=4n to=6n
+  meas tran q integ vsense#branch from=2n to=4n
   echo charge $high $&q
   set q_high = "$&q"
   let sign = $q_low*$q_high
@@ -83,9 +83,9 @@ while width > 1e-12
   set lag_now = "$&guess"
   alterparam lag = $lag_now
   reset
-  tran 5p 6n 3.9n
+  tran 5p 4n 1.9n
   unlet q
-  meas tran q integ vsense#branch from=4n to=6n
+  meas tran q integ vsense#branch from=2n to=4n
   echo charge $lag_now $&q
   let side = q*$q_low
   if side > 0
@@ -102,8 +102,8 @@ end
 
 * dum against out over the measured cycle of the last run
 unlet dum_avg out_avg
-meas tran dum_avg avg xdut.dum from=4n to=6n
-meas tran out_avg avg out from=4n to=6n
+meas tran dum_avg avg xdut.dum from=2n to=4n
+meas tran out_avg avg out from=2n to=4n
 let dum_minus_out = (dum_avg - out_avg)*1e3
 echo "dum_minus_out_mv = $&dum_minus_out"
 .endc

@@ -43,7 +43,7 @@ save vsense_up#branch vsense_down#branch dum out
 foreach span 1 0
   alterparam span = $span
   reset
-  tran 100p 1.5u
+  tran 100p 1.3u
   let dum_out = v(dum) - v(out)
   if $span = 1
     echo case $span 1e-6 100e-6
@@ -52,7 +52,7 @@ foreach span 1 0
   end
   * charge of each REF cycle, window centred on its edge, from 40 ns before the ramp ends
   let cycle = 480
-  while cycle < 750
+  while cycle < 650
     let from = 2n*cycle
     let to = from + 2n
     unlet q_up q_down offset

@@ -11,7 +11,7 @@ xoff_gp gate_p EN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u p
 xoff_gn gate_n en_n VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ output nmos off, so OUT floats
 
 * bias from the 10 uA that the mirror bank sinks
-xbias_p IBUF IBUF VDD VDD sg13_lv_pmos w=7.5u l=2u ng=2 as=2.55p ad=1.43p ps=16.4u pd=8.26u $ 10 uA diode, same L as the sources it feeds
+xbias_p IBUF IBUF VDD VDD sg13_lv_pmos w=7.5u l=2u ng=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u $ 10 uA diode, same L as the sources it feeds
 xbias_leg bias_n IBUF VDD VDD sg13_lv_pmos w=3.75u l=2u as=1.28p ad=1.28p ps=8.18u pd=8.18u $ 5 uA into the nmos diode
 xbias_n bias_n bias_n VSS VSS sg13_lv_nmos w=2.5u l=2u as=0.85p ad=0.85p ps=5.68u pd=5.68u $ nmos diode, tail reference
 xfoldb_leg bias_fold IBUF VDD VDD sg13_lv_pmos w=1.88u l=2u as=0.64p ad=0.64p ps=4.44u pd=4.44u $ 2.5 uA
@@ -41,34 +41,34 @@ xabp_float ab_p ab_p rep_p VDD sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.7
 xabp_leg ab_p bias_n VSS VSS sg13_lv_nmos w=1.25u l=2u as=0.425p ad=0.425p ps=3.18u pd=3.18u $ 2.5 uA
 
 * nmos input pair
-xtail_n tail_n bias_n VSS VSS sg13_lv_nmos w=12.5u l=2u ng=2 as=2.8p ad=2.1p ps=15.9u pd=7.3u $ 25 uA tail
-xin_n1 fold_p1 INN tail_n VSS sg13_lv_nmos w=120u l=2u ng=12 as=25.8p ad=22.8p ps=145.16u pd=124.56u $ weak inversion, 240 um2, no larger to keep the gate coupling from OUT to DUM low
-xin_n2 fold_p2 INP tail_n VSS sg13_lv_nmos w=120u l=2u ng=12 as=25.8p ad=22.8p ps=145.16u pd=124.56u $ weak inversion, 240 um2, no larger to keep the gate coupling from OUT to DUM low
+xtail_n tail_n bias_n VSS VSS sg13_lv_nmos w=12.5u l=2u ng=1 as=4.25p ad=4.25p ps=25.68u pd=25.68u $ 25 uA tail
+xin_n1 fold_p1 INN tail_n VSS sg13_lv_nmos w=120u l=2u ng=4 as=31.8p ad=22.8p ps=182.12u pd=121.52u $ weak inversion, 240 um2, no larger to keep the gate coupling from OUT to DUM low
+xin_n2 fold_p2 INP tail_n VSS sg13_lv_nmos w=120u l=2u ng=4 as=31.8p ad=22.8p ps=182.12u pd=121.52u $ weak inversion, 240 um2, no larger to keep the gate coupling from OUT to DUM low
 
 * pmos input pair, well at its common source
-xtail_p tail_p IBUF VDD VDD sg13_lv_pmos w=18.75u l=2u ng=3 as=4.3p ad=3.0p ps=24.5u pd=13.8u $ 25 uA tail
-xin_p1 fold_n1 INN tail_p tail_p sg13_lv_pmos w=120u l=1u ng=12 as=25.2p ad=22.8p ps=142u pd=125u $ weak inversion, 120 um2, no larger to keep the gate coupling from OUT to DUM low
-xin_p2 fold_n2 INP tail_p tail_p sg13_lv_pmos w=120u l=1u ng=12 as=25.2p ad=22.8p ps=142u pd=125u $ weak inversion, 120 um2, no larger to keep the gate coupling from OUT to DUM low
+xtail_p tail_p IBUF VDD VDD sg13_lv_pmos w=18.75u l=2u ng=1 as=6.375p ad=6.375p ps=38.18u pd=38.18u $ 25 uA tail
+xin_p1 fold_n1 INN tail_p tail_p sg13_lv_pmos w=120u l=1u ng=4 as=31.8p ad=22.8p ps=182.12u pd=121.52u $ weak inversion, 120 um2, no larger to keep the gate coupling from OUT to DUM low
+xin_p2 fold_n2 INP tail_p tail_p sg13_lv_pmos w=120u l=1u ng=4 as=31.8p ad=22.8p ps=182.12u pd=121.52u $ weak inversion, 120 um2, no larger to keep the gate coupling from OUT to DUM low
 
 * summing circuit
 * The mirror is placed on the short top sources, so its pole sits well above the crossover. The long bottom
 * sources that offset needs would put it near 10 MHz, and that doublet slows the recovery of dum.
-xfold_p1 fold_p1 gate_p1 VDD VDD sg13_lv_pmos w=20u l=0.75u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ 25 uA, short for a mirror pole well above the crossover and headroom at ff_hot
-xfold_p2 fold_p2 gate_p1 VDD VDD sg13_lv_pmos w=20u l=0.75u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ 25 uA, mirror output
-xcasc_p1 gate_p1 casc_p fold_p1 VDD sg13_lv_pmos w=80u l=0.5u ng=8 as=20.4p ad=17.0p ps=122u pd=103u $ cascode
-xcasc_p2 gate_p casc_p fold_p2 VDD sg13_lv_pmos w=80u l=0.5u ng=8 as=20.4p ad=17.0p ps=122u pd=103u $ cascode
+xfold_p1 fold_p1 gate_p1 VDD VDD sg13_lv_pmos w=20u l=0.75u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ 25 uA, short for a mirror pole well above the crossover and headroom at ff_hot
+xfold_p2 fold_p2 gate_p1 VDD VDD sg13_lv_pmos w=20u l=0.75u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ 25 uA, mirror output
+xcasc_p1 gate_p1 casc_p fold_p1 VDD sg13_lv_pmos w=80u l=0.5u ng=4 as=21.2p ad=15.2p ps=122.12u pd=81.52u $ cascode
+xcasc_p2 gate_p casc_p fold_p2 VDD sg13_lv_pmos w=80u l=0.5u ng=4 as=21.2p ad=15.2p ps=122.12u pd=81.52u $ cascode
 xfloat_n1 gate_p1 ab_n gate_n1 VSS sg13_lv_nmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.7u pd=20.7u $ copy of the class-AB pair keeps both branches alike
-xfloat_p1 gate_n1 ab_p gate_p1 VDD sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u $ copy of the class-AB pair keeps both branches alike
+xfloat_p1 gate_n1 ab_p gate_p1 VDD sg13_lv_pmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ copy of the class-AB pair keeps both branches alike
 xfloat_n gate_p ab_n gate_n VSS sg13_lv_nmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.7u pd=20.7u $ class-AB control, nmos side
-xfloat_p gate_n ab_p gate_p VDD sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u $ class-AB control, pmos side
-xcasc_n1 gate_n1 casc_n fold_n1 VSS sg13_lv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u $ cascode
-xcasc_n2 gate_n casc_n fold_n2 VSS sg13_lv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u $ cascode
-xfold_n1 fold_n1 bias_fold VSS VSS sg13_lv_nmos w=100u l=5u ng=10 as=22p ad=19p ps=124.4u pd=103.8u $ 25 uA, 500 um2 for offset, short enough to leave the cascode its headroom at ff_hot
-xfold_n2 fold_n2 bias_fold VSS VSS sg13_lv_nmos w=100u l=5u ng=10 as=22p ad=19p ps=124.4u pd=103.8u $ 25 uA, 500 um2 for offset, short enough to leave the cascode its headroom at ff_hot
+xfloat_p gate_n ab_p gate_p VDD sg13_lv_pmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ class-AB control, pmos side
+xcasc_n1 gate_n1 casc_n fold_n1 VSS sg13_lv_nmos w=40u l=0.5u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u $ cascode
+xcasc_n2 gate_n casc_n fold_n2 VSS sg13_lv_nmos w=40u l=0.5u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u $ cascode
+xfold_n1 fold_n1 bias_fold VSS VSS sg13_lv_nmos w=100u l=5u ng=4 as=26.5p ad=19p ps=152.12u pd=101.52u $ 25 uA, 500 um2 for offset, short enough to leave the cascode its headroom at ff_hot
+xfold_n2 fold_n2 bias_fold VSS VSS sg13_lv_nmos w=100u l=5u ng=4 as=26.5p ad=19p ps=152.12u pd=101.52u $ 25 uA, 500 um2 for offset, short enough to leave the cascode its headroom at ff_hot
 
 * class-AB output
-xout_p OUT gate_p VDD VDD sg13_lv_pmos w=67.5u l=0.5u ng=15 as=15.3p ad=12.8p ps=98.4u pd=76.6u $ about 120 uA idle, whose gm sets the output pole against the dum decap
-xout_n OUT gate_n VSS VSS sg13_lv_nmos w=13.5u l=0.5u ng=3 as=3.06p ad=2.3p ps=20.0u pd=15.4u $ about 120 uA idle, sinks the 120 uA of a held pump
+xout_p OUT gate_p VDD VDD sg13_lv_pmos w=67.5u l=0.5u ng=5 as=14.85p ad=14.85p ps=83.2u pd=83.2u $ about 120 uA idle, whose gm sets the output pole against the dum decap
+xout_n OUT gate_n VSS VSS sg13_lv_nmos w=13.5u l=0.5u ng=1 as=4.59p ad=4.59p ps=27.68u pd=27.68u $ about 120 uA idle, sinks the 120 uA of a held pump
 
 * miller compensation
 xcomp_p OUT comp_p cap_cmim w=44u l=44u $ 2.9 pF, for a crossover above 20 MHz below the output pole of the 120 uA idle

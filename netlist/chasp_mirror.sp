@@ -14,7 +14,7 @@ xfeed_low2 nfeedm IREF VSS VSS sg13_lv_nmos w=34u l=3u ng=5 as=7.48p ad=7.48p ps
 xfeed_high1 nfeed IREF nfeedm VSS sg13_lv_nmos w=34u l=3u ng=5 as=7.48p ad=7.48p ps=43u pd=43u $ leg unit
 xfeed_high2 nfeed IREF nfeedm VSS sg13_lv_nmos w=34u l=3u ng=5 as=7.48p ad=7.48p ps=43u pd=43u $ leg unit
 xfeed_sw nfeed_cas VDD nfeed VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ replica of a leg's range switch
-xfeed_cas pbias vbnc nfeed_cas VSS sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ leg cascode
+xfeed_cas pbias vbnc nfeed_cas VSS sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ leg cascode
 
 * pmos diode, built like the feeder
 xpd_high1 ppdm pbias VDD VDD sg13_lv_pmos w=72u l=1.5u ng=4 as=19.08p ad=13.68p ps=110.1u pd=73.52u $ leg unit
@@ -72,14 +72,14 @@ xdn_pump_sw3 ndn_pump3 high_n ndn3 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p a
 xdn_dump_sw3 ndn_dump3 low_n ndn3 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same as its pump switch
 
 * nmos cascodes
-xdn_pump_cas0 SRC_N vbnc ndn_pump0 VSS sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ weak inversion, narrow to keep src_n small
-xdn_dump_cas0 DUM vbnc ndn_dump0 VSS sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ same as the pump cascode
-xdn_pump_cas1 SRC_N vbnc ndn_pump1 VSS sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ weak inversion, narrow to keep src_n small
-xdn_dump_cas1 DUM vbnc ndn_dump1 VSS sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ same as the pump cascode
-xdn_pump_cas2 SRC_N vbnc ndn_pump2 VSS sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ weak inversion, narrow to keep src_n small
-xdn_dump_cas2 DUM vbnc ndn_dump2 VSS sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ same as the pump cascode
-xdn_pump_cas3 SRC_N vbnc ndn_pump3 VSS sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ weak inversion, narrow to keep src_n small
-xdn_dump_cas3 DUM vbnc ndn_dump3 VSS sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ same as the pump cascode
+xdn_pump_cas0 SRC_N vbnc ndn_pump0 VSS sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ weak inversion, narrow to keep src_n small
+xdn_dump_cas0 DUM vbnc ndn_dump0 VSS sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ same as the pump cascode
+xdn_pump_cas1 SRC_N vbnc ndn_pump1 VSS sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ weak inversion, narrow to keep src_n small
+xdn_dump_cas1 DUM vbnc ndn_dump1 VSS sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ same as the pump cascode
+xdn_pump_cas2 SRC_N vbnc ndn_pump2 VSS sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ weak inversion, narrow to keep src_n small
+xdn_dump_cas2 DUM vbnc ndn_dump2 VSS sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ same as the pump cascode
+xdn_pump_cas3 SRC_N vbnc ndn_pump3 VSS sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ weak inversion, narrow to keep src_n small
+xdn_dump_cas3 DUM vbnc ndn_dump3 VSS sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ same as the pump cascode
 
 * pmos legs
 xup_leg0 pup0 pbias VDD VDD sg13_lv_pmos w=72u l=1.5u ng=4 as=19.08p ad=13.68p ps=110.1u pd=73.52u $ 25 uA at gm/Id near 14, 108 um2 for matching
