@@ -19,13 +19,14 @@ vout out_held 0 0.55
 .control
 set num_threads=1
 save vdd xdut.up_n xdut.dn_n
-tran 1p 9n 6n
+* the pulse of the second REF edge, within 0.3 ps of the fourth at ss_cold, both temperatures
+tran 1p 5n 2n
 let half = v(vdd)[0]/2
 unlet up_fall dn_fall up_rise dn_rise
-meas tran up_fall when xdut.up_n=$&half fall=1 td=6.5n
-meas tran dn_fall when xdut.dn_n=$&half fall=1 td=6.5n
-meas tran up_rise when xdut.up_n=$&half rise=1 td=6.5n
-meas tran dn_rise when xdut.dn_n=$&half rise=1 td=6.5n
+meas tran up_fall when xdut.up_n=$&half fall=1 td=2.5n
+meas tran dn_fall when xdut.dn_n=$&half fall=1 td=2.5n
+meas tran up_rise when xdut.up_n=$&half rise=1 td=2.5n
+meas tran dn_rise when xdut.dn_n=$&half rise=1 td=2.5n
 echo edges $&up_fall $&dn_fall $&up_rise $&dn_rise
 .endc
 .end
