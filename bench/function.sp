@@ -13,7 +13,7 @@ xref ref 0 bench_clock delay=1n
 xfb_phase fb_phase 0 bench_clock delay=1n
 xfb_lag fb_lag 0 bench_clock delay=1.1n
 xfb_lead fb_lead 0 bench_clock delay=0.9n
-bfb fb_pick 0 v = time < 250.5n ? v(fb_phase) : (time < 290.5n ? v(fb_lag) : v(fb_lead))
+bfb fb_pick 0 v = time < 200.5n ? v(fb_phase) : (time < 240.5n ? v(fb_lag) : v(fb_lead))
 rfb fb_pick fb 250 $ output resistance of the driving gate
 
 * the blocks of chasp, wired as in the top cell, with the leg currents sensed between mirror and pump
@@ -36,10 +36,10 @@ xlpf filter 0 chasp_lpf
 .control
 set num_threads=1
 save vsense#branch vsense_up#branch vsense_down#branch dum out
-tran 5p 331n
+tran 5p 281n
 unlet lagging leading
-meas tran lagging integ vsense#branch from=250n to=290n
-meas tran leading integ vsense#branch from=290n to=330n
+meas tran lagging integ vsense#branch from=200n to=240n
+meas tran leading integ vsense#branch from=240n to=280n
 echo block 20 1e-10 $&lagging
 echo block 20 -1e-10 $&leading
 
@@ -47,7 +47,7 @@ echo block 20 -1e-10 $&leading
 let dum_out = v(dum) - v(out)
 echo case enable 10e-9 100e-6
 let cycle = 5
-while cycle < 125
+while cycle < 100
   let from = 2n*cycle
   let to = from + 2n
   unlet q_up q_down offset

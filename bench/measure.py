@@ -4,6 +4,8 @@
 import os
 import sys
 
+import settling
+
 FEMTO = 1e-15
 PICO = 1e-12
 
@@ -229,6 +231,18 @@ def function_error_pct(blocks):
     return worst
 
 
+def enable_settle_ns(text):
+    """Settling of the legs and of DUM after EN rises, read from the deck's cycle lines."""
+    try:
+        cases = settling.parse(text)
+        if "enable" not in cases:
+            raise settling.SettlingError("no 'enable' case in the log")
+        start, nominal, cycles = cases["enable"]
+        return settling.settle_time(start, nominal, cycles, settling.ENABLE_DUM_V) * 1e9
+    except settling.SettlingError as error:
+        raise MeasureError(f"enable settling: {error}") from None
+
+
 # reset overlap
 
 def overlap_ps(edges):
@@ -275,7 +289,8 @@ def figures(bench, text):
             worst = max(worst, settle_time(cycles, edge))
         return {"time_ns": worst * 1e9}
     if bench == "function":
-        return {"charge_error_pct": function_error_pct(samples(text, "block", 3))}
+        return {"charge_error_pct": function_error_pct(samples(text, "block", 3)),
+                "enable_settle_ns": enable_settle_ns(text)}
     if bench == "reset":
         return {"width_ps": overlap_ps(samples(text, "edges", 4))}
     raise MeasureError(f"unknown bench {bench!r}")

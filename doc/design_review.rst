@@ -35,7 +35,7 @@ The plan was reviewed against the specification before design work began, with c
    * - R5
      - The function figure divided the net charge by a summed error of zero (20 cycles at +100 ps and 20 at -100 ps), and the filter started wherever leakage had left it.
      - high
-     - Each block of cycles is judged against its own charge and the worst is reported. The filter starts at 0.55 V and the errors begin at 250 ns.
+     - Each block of cycles is judged against its own charge and the worst is reported. The filter starts at 0.55 V and the errors begin at 200 ns.
      - function_tt and function
    * - R6
      - Charge shared between the source nodes and a 1 pF C2 lost 13 to 21% of each pulse at ss_cold.
@@ -55,7 +55,7 @@ The plan was reviewed against the specification before design work began, with c
    * - R9
      - A 16-cycle enable hold (32 ns) is shorter than the mirror gates' settling from the rail (time constant near 22 ns), so the first pumped cycles lose about 10%.
      - medium
-     - A 64-cycle hold in chasp_ctrl, sized again from the measured enable settling. The function bench starts its errors at 250 ns, after the hold.
+     - A hold in chasp_ctrl of at least 96 cycles, sized again from the enable settling that the function bench prints at every corner (slowest at ss_cold) with 25% margin. The function bench starts its errors at 200 ns, after the hold.
      - function rows; the hold itself with chasp_ctrl (not built yet)
    * - R10
      - The matching area assumed gm/Id of 10, but at 100 mV of overdrive it is 13 to 15, so 50 um2 legs give 3.6 to 3.8% at 3 sigma.
@@ -151,7 +151,7 @@ The plan was reviewed against the specification before design work began, with c
      - The planned 64-cycle enable hold (128 ns) is shorter than the enable settling at ss_cold (legs 65 to 112 ns, DUM 150 ns).
      - medium
      - The function bench prints the enable settling (legs within 2% and DUM within 1 mV of OUT) at every corner, and the hold of chasp_ctrl is set from its slow-corner value with 25% margin, at least 96 cycles.
-     - enable_settle_ns from the function bench's log (bench/settling.py enable); it is not yet printed at every corner (signoff/pending), and the hold itself waits for chasp_ctrl (not built yet)
+     - enable_settle_ns, printed by the function bench at every corner (92, 126 and 50 ns at tt, ss_cold and ff_hot, extracted, after the enable fixes of the third build); the hold itself waits for chasp_ctrl (not built yet)
    * - D8
      - The up path drops about 86 mV at ss_cold, and the worst crossing (ss, 1.08 V, 105 C) was never run.
      - medium

@@ -171,6 +171,18 @@ Offset spread over OUT uncovered at ff_hot
 Short staircase in the currents bench
    A currents bench with 25 ns steps read the low-range mismatch at 6.5% at tt and 18.3% at ss_cold (extracted) against 0.55% and 0.25% with 50 ns steps, because DUM had not followed the 50 mV step of OUT when the current was averaged. The steps stay 50 ns long, and only the first one, whose figures agree within 0.06% at 60 and 150 ns, was shortened.
 
+Enable settling, third build
+----------------------------
+
+DUM floating while disabled
+   With every buffer branch off, DUM rested near 0.04 V on leakage. At EN the source nodes swung between DUM and OUT, OUT fell from 0.55 to 0.39 V by charge sharing, and the down legs and their cascodes stayed in triode until the buffer had lifted DUM, about 150 ns later. At ss_cold the function deck's operating point did not converge at all once the core had its wider fingers. A 1 um transmission gate now ties DUM to the pump output while EN is low.
+
+Leg channel charge on the bias arrays
+   When the legs leave triode at EN they give back part of their channel charge, which lifted IREF by 19 to 23 mV and pulled pbias down by about 23 mV. Both legs then started about 30% high (266 fC a cycle against 202 fC at tt) and recovered with a time constant near 50 ns, set by the reference diode and the feeder against several pF of gate. Two gates that invert at the same moment now take up that charge: an NMOS of 135 um2 on IREF switched by enb and a PMOS of 105 um2 on pbias switched by a copy of EN. They draw no current, and with them the legs start within 1% of their final current at tt and ss_cold and within 2.5% at ff_hot. Caps from EN onto vbnc and vbpc gained little and were too small to draw, so they were left out.
+
+Buffer bias nodes starting at the rail
+   IBUF, casc_p and ab_p start at the upper rail when the buffer is enabled and are pulled down by only 10, 5 and 2.5 uA, so DUM still needed about 100 ns to come within 1 mV of OUT. A cmim cap from en_n onto each node (about 0.5, 0.4 and 0.3 pF) pulls it close to its bias as EN rises. Extracted, the function bench reads enable settling of 92, 126 and 50 ns at tt, ss_cold and ff_hot, against 176 ns at tt and no settled value at the other corners before. At ss_cold the rest is the bottom-source bias of the buffer, which its start-up aid brings up in about 60 ns. The phase steps of the function bench now begin at 200 ns instead of 250 ns. The disabled macro still draws 36.85 uA at tt (46.85 uA less the 10 uA of IREF), because the feeder and the cascode-bias branches of the mirror bank run with EN low.
+
 Drawn core
 ----------
 
@@ -179,6 +191,9 @@ Area of the drawn core
 
 Fault planted in a drawn cell not caught
    The planted fault that ties the down-leg cascode gates to the up cascode bias patches netlist/chasp_mirror.sp. Once the mirror bank was simulated from its drawing, the fault check extracted the unchanged layout of the copy, mismatch_low did not move, and the sign-off failed on the fault check. The fault entry now redraws the copy's layout (`make layout`) after the patch. In a run of the fault check on a clone of this landing, the patched copy read mismatch_low of 3.18% at tt, 128.5% at ss_cold and 4.75% at ff_hot (extracted).
+
+Each drawn finger a transistor of its own
+   The extractor makes a transistor of every gate finger, so the extracted core held 366 transistors (buffer 174, mirror bank 184, pump 8), and with the PFD and drivers every time step evaluated 454 of them. A 32.5 ns transient of the charge deck at 400 ps of error took 48.6 s of CPU at tt. The buffer's input pairs, bottom and top sources, cascodes and output devices and the mirror bank's NMOS cascodes now have fewer and wider fingers at the same W and L (each input pair 4 fingers of 30 um in place of 12 of 10 um), which leaves 269 transistors in the core and 357 in all, and the same transient took 35.5 s. The drain of each NMOS cascode on src_n or DUM keeps its area, since two fingers share one inner drain as four did. The PMOS legs of the mirror bank keep four fingers of 18 um. With two fingers of 36 um the middle of each finger lay more than 20 um from an N-well tie (LU.a), and with three of 24 um the odd fingers left the legs' centroids 1.8 units off the centre of the array.
 
 Attempts at missed rows
 -----------------------

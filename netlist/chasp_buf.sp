@@ -9,6 +9,8 @@ xoff_bias bias_n en_n VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.6
 xoff_ab ab_n en_n VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ class-AB bias off
 xoff_gp gate_p EN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ output pmos off, so OUT floats
 xoff_gn gate_n en_n VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ output nmos off, so OUT floats
+xpark_n OUT en_n INP VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds dum at the pump output while disabled, so no source node starts at the rail
+xpark_p OUT EN INP VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ passes the upper end of the output range at ss_cold
 
 * bias from the 10 uA that the mirror bank sinks
 xbias_p IBUF IBUF VDD VDD sg13_lv_pmos w=7.5u l=2u ng=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u $ 10 uA diode, same L as the sources it feeds
@@ -22,6 +24,13 @@ xcascn_leg casc_n IBUF VDD VDD sg13_lv_pmos w=3.75u l=2u as=1.28p ad=1.28p ps=8.
 xcascn casc_n casc_n VSS VSS sg13_lv_nmos w=3u l=4u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ sets the nmos cascode gate so both cascodes fit under the output gate at ff_hot
 xcascp_leg casc_p bias_n VSS VSS sg13_lv_nmos w=2.5u l=2u as=0.85p ad=0.85p ps=5.68u pd=5.68u $ 5 uA
 xcascp casc_p casc_p VDD VDD sg13_lv_pmos w=3u l=2u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ keeps the pmos cascodes out of triode at ff_hot
+
+* enable kicks
+* IBUF, casc_p and ab_p start at the upper rail and are pulled down by only 2.5 to 10 uA, which takes up to
+* 100 ns. Each cap pulls its node a little past its bias when EN rises, and its own diode brings it back fast.
+xkick_ibuf IBUF en_n cap_cmim w=36u l=9u $ about 0.5 pF against the pmos gates on ibuf
+xkick_cascp casc_p en_n cap_cmim w=32u l=8u $ about 0.4 pF against the cascode gates
+xkick_abp ab_p en_n cap_cmim w=24.5u l=8u $ about 0.3 pF against the floating pmos gates
 
 * start-up aid
 * The bottom-source gates carry several pF, which their 2.5 uA diode alone needs about 1 us to charge,

@@ -40,6 +40,8 @@ xc_vbpc vbpc VDD cap_cmim w=26u l=26u $ about 1 pF
 * enable and range logic
 xen_n enb EN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ static, logic minimum
 xen_p enb EN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ static, logic minimum
+xcopy_n en_copy enb VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ static, logic minimum
+xcopy_p en_copy enb VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ static, logic minimum
 xrange_n rangeb RANGE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ static, logic minimum
 xrange_p rangeb RANGE VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ static, logic minimum
 xhigh_n1 high_p EN high_mid VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ static, logic minimum
@@ -54,6 +56,13 @@ xhigh_inv_n high_n high_p VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.6
 xhigh_inv_p high_n high_p VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ static, logic minimum
 xlow_inv_n low_n low_p VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ static, logic minimum
 xlow_inv_p low_n low_p VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ static, logic minimum
+
+* leg charge cancellers
+* The legs leave triode when EN rises and give back part of their channel charge, which lifts IREF and
+* pulls pbias down by over 20 mV. Each canceller is a gate of the same kind that inverts at the same
+* moment and takes up that charge, so it tracks the legs over the corners and draws no current.
+xcancel_n enb IREF enb VSS sg13_lv_nmos w=45u l=3u ng=3 as=10.8p ad=10.8p ps=61.44u pd=61.44u $ 135 um2, about a third of the gate area of the legs that start
+xcancel_p en_copy pbias en_copy VDD sg13_lv_pmos w=70u l=1.5u ng=4 as=18.55p ad=13.3p ps=107.12u pd=71.52u $ 105 um2, about a quarter of the up legs, set on the step of pbias
 
 * nmos legs
 xdn_leg0 ndn0 IREF VSS VSS sg13_lv_nmos w=34u l=3u ng=5 as=7.48p ad=7.48p ps=43u pd=43u $ 25 uA at gm/Id near 14, 102 um2 for matching

@@ -216,6 +216,36 @@ def test_function_block_of_reversed_sign():
     assert measure.function_error_pct([(20, 100 * PS, -200 * FC)]) == pytest.approx(200.0)
 
 
+def enable_log(legs_high, dum_off, cycles=100):
+    """Enable case from 10 ns: both legs 5% high for legs_high cycles, DUM 3 mV off for dum_off cycles."""
+    lines = ["block 20 1e-10 2e-13", "block 20 -1e-10 -2e-13", "case enable 1e-08 0.0001"]
+    for index in range(cycles):
+        low = 10e-9 + 2e-9 * index
+        charge = 100 * UA * 2e-9 * (1.05 if index < legs_high else 1.0)
+        offset = 3e-3 if index < dum_off else 0.2e-3
+        lines.append(f"cycle enable {low:.6e} {low + 2e-9:.6e} {charge:.6e} {charge:.6e} {offset:.6e}")
+    return "\n".join(lines) + "\n"
+
+
+def test_enable_settling_known_answer():
+    assert measure.enable_settle_ns(enable_log(20, 30)) == pytest.approx(60.0)
+    assert measure.enable_settle_ns(enable_log(40, 10)) == pytest.approx(80.0)
+    result = measure.figures("function", enable_log(20, 30))
+    assert result["enable_settle_ns"] == pytest.approx(60.0)
+    assert result["charge_error_pct"] == pytest.approx(0.0)
+
+
+def test_enable_settling_garbled_or_missing_fails():
+    with pytest.raises(MeasureError):
+        measure.enable_settle_ns(enable_log(20, 30).replace("cycle enable 1.000000e-08", "cycle enable abc"))
+    with pytest.raises(MeasureError):
+        measure.figures("function", "block 20 1e-10 2e-13\nblock 20 -1e-10 -2e-13\n")
+    with pytest.raises(MeasureError):
+        measure.enable_settle_ns(enable_log(20, 30).replace("case enable", "case startup"))
+    with pytest.raises(MeasureError):
+        measure.enable_settle_ns(enable_log(95, 0))
+
+
 def test_overlap_known_answer():
     assert measure.overlap_ps([(1.00e-9, 1.01e-9, 1.08e-9, 1.07e-9)]) == pytest.approx(60.0)
 
