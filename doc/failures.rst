@@ -171,6 +171,12 @@ Offset spread over OUT uncovered at ff_hot
 Short staircase in the currents bench
    A currents bench with 25 ns steps read the low-range mismatch at 6.5% at tt and 18.3% at ss_cold (extracted) against 0.55% and 0.25% with 50 ns steps, because DUM had not followed the 50 mV step of OUT when the current was averaged. The steps stay 50 ns long, and only the first one, whose figures agree within 0.06% at 60 and 150 ns, was shortened.
 
+Class-AB idle up with wider output fingers
+   With the output devices in five and one fingers in place of fifteen and three, at the same W and L, the model's per-finger geometry raised the output idle, and the analog supply drew 416.1 uA against 387.6 uA at tt on the schematic. The power read 1.401 mW extracted in the clean-clone sign-off run of commit 5d7211c. Replicas of 0.86, 0.94 and 1.015 um (NMOS, with the PMOS in the same ratio) read 403, 396 and 390 uA, and the replicas are now 1.05 and 5.25 um, which brings the power back to 1.366 mW extracted. range_settle then reads 11, 11 and 15 ns and buffer_pm 81.3, 80.6 and 74.7 degrees at tt, ss_cold and ff_hot.
+
+Planted fault out of step with the netlist
+   The cascode-bias fault patch carried the NMOS cascode lines with four fingers. Once they had two, its hunk no longer applied, and the fault check of the clean-clone sign-off run of commit 5d7211c failed with a patch error. The patch was made again from the present netlist, and the patched copy read mismatch_low of 112.4% at ss_cold.
+
 Enable settling, third build
 ----------------------------
 
@@ -237,6 +243,7 @@ power (at most 1.0 mW)
    6. Last driver stages strong both ways for the offset: 1.262 mW, the PFD and drivers 0.895 mW (1.49 pC). With the buffer idle back at 105 uA the same run read 1.359 mW, and that change did not help range_settle, so it was not kept.
    7. Input and feedback PMOS of the PFD's edge gates cut (charge attempt 14): 1.494 pC a cycle against 1.492 pC in the short copy, no saving. Not kept.
    8. Buffer of the third build, extracted: 1.367 mW, the PFD and drivers 0.902 mW (1.50 pC a cycle), the buffer about 240 uA in a short schematic deck of it at tt.
+   9. Core with fewer and wider fingers, extracted: 1.401 mW, from a higher class-AB idle, and 1.366 mW once the replicas were resized (see above). The PFD and drivers are unchanged at 0.902 mW.
 
 offset_mc (at most 6 ps)
    1. First drivers: 21.9 ps worst of 60.

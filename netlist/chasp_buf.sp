@@ -44,8 +44,8 @@ xstart_fold VDD start bias_fold VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p p
 * class-AB bias, replicas of the output and floating devices
 xabn_leg ab_n IBUF VDD VDD sg13_lv_pmos w=3.75u l=2u as=1.28p ad=1.28p ps=8.18u pd=8.18u $ 5 uA
 xabn_float ab_n ab_n rep_n VSS sg13_lv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.7u pd=10.7u $ replica of the floating nmos at half its current
-xabn_out rep_n rep_n VSS VSS sg13_lv_nmos w=0.75u l=0.5u as=0.255p ad=0.255p ps=2.18u pd=2.18u $ replica at an eighteenth of the output width, for about 120 uA idle
-xabp_out rep_p rep_p VDD VDD sg13_lv_pmos w=3.75u l=0.5u as=1.275p ad=1.275p ps=8.18u pd=8.18u $ same ratio as the nmos replica
+xabn_out rep_n rep_n VSS VSS sg13_lv_nmos w=1.05u l=0.5u as=0.357p ad=0.357p ps=2.78u pd=2.78u $ replica at a thirteenth of the output width, for about 120 uA idle with the output in five fingers
+xabp_out rep_p rep_p VDD VDD sg13_lv_pmos w=5.25u l=0.5u as=1.785p ad=1.785p ps=11.18u pd=11.18u $ same ratio as the nmos replica
 xabp_float ab_p ab_p rep_p VDD sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.7u pd=20.7u $ replica of the floating pmos at half its current
 xabp_leg ab_p bias_n VSS VSS sg13_lv_nmos w=1.25u l=2u as=0.425p ad=0.425p ps=3.18u pd=3.18u $ 2.5 uA
 
