@@ -19,6 +19,10 @@ xdut ref fb iref range en out vdd 0 chasp
 vsense out out_held 0
 vout out_held 0 {vout}
 
+* In some mismatch samples the operating point leaves the up latch of the PFD at mid-rail, and the
+* first cycle then pumps over 100 fC that DUM takes many cycles to lose. The PFD starts reset.
+.ic v(xdut.up_n)={vdd} v(xdut.dn_n)={vdd}
+
 .option method=gear reltol=1e-4
 .control
 set num_threads=1

@@ -177,6 +177,9 @@ Class-AB idle up with wider output fingers
 Planted fault out of step with the netlist
    The cascode-bias fault patch carried the NMOS cascode lines with four fingers. Once they had two, its hunk no longer applied, and the fault check of the clean-clone sign-off run of commit 5d7211c failed with a patch error. The patch was made again from the present netlist, and the patched copy read mismatch_low of 112.4% at ss_cold.
 
+Metastable PFD in a sampled offset run
+   Once the offset bench measured the second REF edge, one sampled run of the clean-clone sign-off of commit bf43d99 (sample 8, OUT 0.4 V) lost its bracket: every lag read 5 to 15 fC. Its operating point had left UP_N at 0.54 V, the first cycle pumped 135 fC, and DUM then stood 25 mV above OUT and came back by only a few mV a cycle. A nodeset did not move the operating point. The offset deck now starts the PFD reset with an initial condition on UP_N and DN_N, after which that sample's charge per cycle holds within 0.02 fC from the first cycle, and the nominal figures are unchanged.
+
 Enable settling, third build
 ----------------------------
 
