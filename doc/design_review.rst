@@ -115,7 +115,7 @@ The plan was reviewed against the specification before design work began, with c
    * - V7
      - The plan's CPU time of CI (140 CPU minutes in the first build) does not hold once the pump, mirror bank and buffer are extracted. The extracted cells hold close to 400 transistors against 137 in their schematics, because each drawn finger is a device of its own, so each time step costs about twice as much, and the sign-off of the second build had used about 380 CPU minutes of ngspice when its charge runs were stopped at the 30-minute limit of a run, about half of their points done.
      - high
-     - The buffer of V6 cuts the settling that the charge, currents and offset benches wait for (ten cycles instead of twenty a phase error, a shorter first step), and the offset search closes its 1 ps bracket in four runs of three cycles. On a clean clone of the third build the whole of `make test` took 46 minutes on 8 cores, with about 16,500 CPU seconds (275 CPU minutes) of ngspice in the spec check, so the 30 minutes that CI aims at are still missed.
+     - The buffer of V6 cuts the settling that the charge, currents and offset benches wait for (ten cycles instead of twenty a phase error, a shorter first step), and the offset search closes its 1 ps bracket in four runs of three cycles. On a clean clone of the third build the whole of `make test` took 46 minutes on 8 cores, with about 16,500 CPU seconds (275 CPU minutes) of ngspice in the spec check. The buffer and mirror bank were then drawn with fewer and wider fingers at the same W and L (357 extracted transistors in all instead of 454, each time step about 27% cheaper), the held runs of the currents and charge benches cap their step at 1 ns, the offset and reset benches measure the second REF edge, and the startup bench ends 300 ns after the ramp. On a clean clone of commit c10affa `make test` took 24 minutes (1,445 s) on 8 cores, of which the spec check took 1,342 s.
      - the CI run time of each landing
    * - D1
      - The range switches put about 0.55 pF on src_p and src_n, against 120 fF. Each node takes its capacitance times V(OUT) - V(DUM) per pulse, so the pump's gain read 9% high, the function figure 19.5% at tt and 32.7% at ss_cold, and each mV of buffer offset cost 3.5 to 5.5 ps, which gave 9.6 ps of sampled offset.

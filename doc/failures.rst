@@ -264,6 +264,11 @@ offset (at most 6 ps at OUT 0.4, 0.55 and 0.7 V, every corner)
    6. Down dummy window sized to follow the up window over the corners: 6.73, 2.29 and 1.72 ps at tt, 1.51, 2.82 and 2.90 ps at ss_cold, 7.52, 3.03 and 4.92 ps at ff_hot. Kept. Extracted, the worst point is 4.48 ps at tt, 3.10 ps at ss_cold and 7.18 ps at ff_hot, where DUM sits about 3 mV above OUT in the measured cycle.
    7. Buffer of the third build (range_settle attempt 10), extracted: 0.04, 2.32 and 4.85 ps at tt, 3.18, 2.13 and 2.00 ps at ss_cold, 3.60, 5.74 and 9.50 ps at ff_hot, with the bench that measured the cycle of the fourth REF edge. The sign-off run of `make test` on a clean clone, with the committed bench, read 0.05, 2.32 and 4.77 ps at tt, 3.17, 2.14 and 2.03 ps at ss_cold and 3.61, 5.74 and 9.50 ps at ff_hot. DUM no longer hides the pump's spread over OUT at ff_hot.
 
+CI run time (30 minutes on 8 cores, the aim of CI)
+   1. Third build, in the sign-off run of `make test` on a clean clone of commit 45d7090: 46 minutes, about 16,500 CPU seconds of ngspice in the spec check. Each extracted finger was a transistor of its own, and the startup run at ff_hot started 26 minutes in, after the runs of the rows before it.
+   2. Fewer and wider fingers in the buffer and mirror bank, a 1 ns step cap on the held runs of the currents and charge benches, the offset and reset benches at the second REF edge, the startup bench ending 300 ns after the ramp, and the function bench's errors from 200 ns: 25 minutes (1,514 s) on a clean clone of commit bf43d99, green.
+   3. As 2 with the offset bench starting the PFD reset: 24 minutes (1,445 s) on a clean clone of commit c10affa, of which the spec check took 1,342 s. Met.
+
 function (at most 20% at every corner)
    1. First build: 32.7% at ss_cold.
    2. Mirror bank with two cascodes a leg, 6.5 pF DUM decap: 7.06% at tt, 6.65% at ss_cold, 25.07% at ff_hot, where the buffer's gain is 55 to 57 dB and DUM sits 3.1 to 3.7 mV above OUT.

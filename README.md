@@ -35,31 +35,31 @@ The top cell is `.subckt chasp REF FB IREF RANGE EN OUT VDD VSS` in netlist/chas
 
 ## Results
 
-The pump, the mirror bank and the buffer are drawn and extracted (capacitance only) in every row of signoff/chasp.toml; the PFD, the drivers and the loop filter stay schematics with wire-load estimates. Every figure below comes from the sign-off run of `make test` in a clean clone of commit 45d7090, which holds the netlists and benches of this landing (later commits change comments and text only), and the sampled rows from its 20 fixed-seed mismatch samples at tt. Rows still open stand in signoff/pending with their reasons, and doc/failures.rst records the attempts at each. The same benches at seven further corners (supply, temperature and passives at opposite extremes) are in runs/crossings/record.md.
+The pump, the mirror bank and the buffer are drawn and extracted (capacitance only) in every row of signoff/chasp.toml; the PFD, the drivers and the loop filter stay schematics with wire-load estimates. Every figure below comes from the sign-off run of `make test` in a clean clone of commit c10affa, and the sampled rows from its 20 fixed-seed mismatch samples at tt. Rows still open stand in signoff/pending with their reasons, and doc/failures.rst records the attempts at each. The block benches and the offset bench at seven further corners (supply, temperature and passives at opposite extremes) are in runs/crossings/record.md.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| mismatch_high | at most 4% | 0.77% | 0.31% | 0.99% | met |
-| mismatch_low | at most 4% | 0.55% | 0.25% | 0.85% | met |
-| mismatch_high_mc | at most 4% | 1.49% (worst of 20) | | | met |
-| mismatch_low_mc | at most 4% | 2.14% (worst of 20) | | | met |
-| range_high | at most 10% | 0.67% | 0.37% | 4.69% | met |
-| range_low | at most 10% | 0.66% | 0.50% | 4.77% | met |
-| charge_high | at most 1.0 | 1.86 | 2.30 | 2.79 | open |
-| charge_low | at most 1.0 | 0.81 | 2.33 | 1.47 | open at ss_cold and ff_hot |
-| offset | at most 6 ps | 4.77 ps | 3.17 ps | 9.50 ps | open at ff_hot |
-| offset_mc | at most 6 ps | 12.86 ps (worst of 60, 15 above 6 ps) | | | open |
-| reset_width | at most 150 ps | 95.1, 100.6 ps | 146.0, 146.9 ps | 65.6, 71.1 ps | met (at -40 and 105 C) |
-| range_settle | at most 20 ns | 19 ns | 17 ns | 17 ns | met |
-| buffer_pm | at least 55 deg | 84.8 deg | 79.8 deg | 78.8 deg | met |
-| startup | at most 1000 ns | 0 ns | 36 ns | 0 ns | met |
+| mismatch_high | at most 4% | 1.08% | 0.64% | 1.29% | met |
+| mismatch_low | at most 4% | 0.86% | 0.56% | 1.11% | met |
+| mismatch_high_mc | at most 4% | 2.21% (worst of 20) | | | met |
+| mismatch_low_mc | at most 4% | 2.24% (worst of 20) | | | met |
+| range_high | at most 10% | 1.51% | 1.49% | 5.35% | met |
+| range_low | at most 10% | 1.45% | 1.38% | 5.37% | met |
+| charge_high | at most 1.0 | 1.87 | 2.29 | 2.82 | open |
+| charge_low | at most 1.0 | 0.83 | 2.31 | 1.48 | open at ss_cold and ff_hot |
+| offset | at most 6 ps | 4.72 ps | 3.70 ps | 9.50 ps | open at ff_hot |
+| offset_mc | at most 6 ps | 13.01 ps (worst of 60, 15 above 6 ps) | | | open |
+| reset_width | at most 150 ps | 95.1, 100.6 ps | 145.7, 146.5 ps | 65.6, 71.1 ps | met (at -40 and 105 C) |
+| range_settle | at most 20 ns | 11 ns | 11 ns | 15 ns | met |
+| buffer_pm | at least 55 deg | 81.3 deg | 80.6 deg | 74.7 deg | met |
+| startup | at most 1000 ns | 8 ns | 62 ns | 0 ns | met |
 | power | at most 1.0 mW | 1.37 mW | | | open |
-| function_tt | at most 20% | 8.3% | | | met |
-| function | at most 20% | 8.3% | 2.96% | 4.73% | met |
+| function_tt | at most 20% | 3.81% | | | met |
+| function | at most 20% | 3.81% | 3.16% | 4.08% | met |
 
-The worst offset point lies at OUT 0.7 V at tt and ff_hot, and the power at tt splits into 0.90 mW for the PFD and drivers (1.50 pC a cycle) and the rest for the mirror bank, pump and buffer, of which the buffer draws about 240 uA (a short schematic deck of the buffer at tt).
+The worst offset point lies at OUT 0.7 V at tt and ff_hot, and at 0.4 V at ss_cold. The power at tt splits into 0.90 mW for the PFD and drivers (1.50 pC a cycle) and 0.46 mW for the mirror bank, pump and buffer. After EN rises, the legs come within 2% of their final current and DUM within 1 mV of OUT in 94, 126 and 46 ns at tt, ss_cold and ff_hot (enable_settle_ns, printed by the function bench, no row).
 
-The drawn core signs off on its own (signoff/chasp_core.toml, SIGNOFF PASS): zero DRC errors and an LVS match for each cell, and the drawn buffer's phase margin is 78.8 degrees with the drawn mirror bank and pump as its bias and load. The cells measure 88 by 74 um (pump with its 7.7 pF DUM decap), 118 by 253 um (mirror bank) and 96 by 249 um (buffer). The nearest N+ area lies 11.0 um from a substrate tie (8.98 um of margin on LU.b), and the tightest wide-metal spacing keeps 0.45 um of margin (M1.e). The extracted source nodes are 101 fF (src_p) and 146 fF (src_n) at tt. The planted layout fault (a mirror leg's drain on the wrong net) is caught by the drawn core's LVS, and the planted cascode-bias and reset-delay faults by the sign-off of the circuit. The whole of `make test` on a clean clone of commit 45d7090, started with an empty HOME, ended SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the circuit, with both planted circuit faults caught, in 46 minutes on 8 cores, against the 30 minutes that CI aims at. The sign-off of the circuit took about 45 minutes of that (the spec check 43 minutes, about 16,500 CPU seconds of ngspice), of which the sampled offset runs took 4,100 and the charge runs 3,950.
+The drawn core signs off on its own (signoff/chasp_core.toml, SIGNOFF PASS): zero DRC errors and an LVS match for each cell, and the drawn buffer's phase margin is 74.7 degrees with the drawn mirror bank and pump as its bias and load. The cells measure 88 by 74 um (pump with its 7.7 pF DUM decap), 119 by 282 um (mirror bank) and 88 by 286 um (buffer). The nearest N+ area lies 18.0 um from a substrate tie (2.0 um of margin on LU.b), and the tightest wide-metal spacing keeps 0.45 um of margin (M1.e). The extracted source nodes are 101 fF (src_p) and 137 fF (src_n) at tt. The planted layout fault (a mirror leg's drain on the wrong net) is caught by the drawn core's LVS, and the planted cascode-bias and reset-delay faults by the sign-off of the circuit. The whole of `make test` on the clean clone of commit c10affa, started with an empty HOME, ended SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the circuit, with both planted circuit faults caught, in 24 minutes (1,445 s) on 8 cores. The spec check of the circuit took 1,342 s of that.
 
 ## Use
 

@@ -30,33 +30,33 @@ ss_hot_low / currents
 
 ::
 
-   currents ss_hot_low: iout=-0.00010237..0.00010155, src_p_ff=148.59, src_n_ff=175.42, src_nodes_ff=324.01, mismatch_high_pct=1.5012, range_high_error_pct=2.147, mismatch_low_pct=0.99789, range_low_error_pct=2.1288
-   row mismatch_high, met on the schematic: 1.50118 % (at most 4) at ss_hot_low
-   row mismatch_low, met on the schematic: 0.99789 % (at most 4) at ss_hot_low
-   row mismatch_high_stretch, met on the schematic: 1.50118 % (at most 2) at ss_hot_low
-   row mismatch_low_stretch, met on the schematic: 0.99789 % (at most 2) at ss_hot_low
-   row range_high, met on the schematic: 2.147 % (at most 10) at ss_hot_low
-   row range_low, met on the schematic: 2.1288 % (at most 10) at ss_hot_low
+   currents ss_hot_low: iout=-0.00010229..0.00010156, src_p_ff=148.59, src_n_ff=175.42, src_nodes_ff=324.01, mismatch_high_pct=1.4394, range_high_error_pct=2.094, mismatch_low_pct=1.009, range_low_error_pct=2.1412
+   row mismatch_high, met on the schematic: 1.43943 % (at most 4) at ss_hot_low
+   row mismatch_low, met on the schematic: 1.00897 % (at most 4) at ss_hot_low
+   row mismatch_high_stretch, met on the schematic: 1.43943 % (at most 2) at ss_hot_low
+   row mismatch_low_stretch, met on the schematic: 1.00897 % (at most 2) at ss_hot_low
+   row range_high, met on the schematic: 2.094 % (at most 10) at ss_hot_low
+   row range_low, met on the schematic: 2.1412 % (at most 10) at ss_hot_low
 
 ss_hot_low / buffer
 -------------------
 
 ::
 
-   buffer ss_hot_low: unity_hz=9.0692e+06..1.3962e+07, phase_cross=-94.281..-91.985, coupling_f=3.7765e-13..5.8244e-13, phase_margin_deg=85.719..88.015, unity_gain_mhz=9.0692..13.962, dc_gain_db=75.753..83.886, coupling_ff=377.65..582.44, gm_ms=337.37..980.46, dum_minus_out_mv=0.020686..1.074
-   row buffer_pm, met: 85.7193 deg (at least 55) at ss_hot_low; 3 values from 85.719 to 88.015
+   buffer ss_hot_low: unity_hz=8.7327e+06..1.2955e+07, phase_cross=-100.1..-97.094, coupling_f=3.7828e-13..5.8306e-13, phase_margin_deg=79.902..82.906, unity_gain_mhz=8.7327..12.955, dc_gain_db=74.879..82.943, coupling_ff=378.28..583.06, gm_ms=249.55..734.93, dum_minus_out_mv=0.031655..2.0095
+   row buffer_pm, met: 79.9023 deg (at least 55) at ss_hot_low; 3 values from 79.902 to 82.906
 
 ss_hot_low / offset
 -------------------
 
 ::
 
-   offset ss_hot_low vout=0.4: q=-2.2734e-15..4.0998e-16, dum_avg=0.40012, out_avg=0.4, dum_minus_out_mv=0.123, spo_ps=6.5208, lag_at_zero_ps=6.5208
-   offset ss_hot_low vout=0.55: q=-2.0754e-15..6.5848e-16, dum_avg=0.55018, out_avg=0.55, dum_minus_out_mv=0.1776, spo_ps=4.8032, lag_at_zero_ps=4.8032
-   offset ss_hot_low vout=0.7: q=-1.9816e-15..7.7892e-16, dum_avg=0.70035, out_avg=0.7, dum_minus_out_mv=0.3538, spo_ps=4.5114, lag_at_zero_ps=4.5114
-   row offset, missed on the schematic: 6.52076 ps (at most 6) at ss_hot_low vout=0.4; 3 values from 4.5114 to 6.5208, 1 outside
-   row offset_stretch, missed on the schematic: 6.52076 ps (at most 3) at ss_hot_low vout=0.4; 3 values from 4.5114 to 6.5208, 3 outside
-   run failed (exit 1): offset ss_hot_low vout=0.55: q=-2.0754e-15..6.5848e-16, dum_avg=0.55018, out_avg=0.55, dum_minus_out_mv=0.1776, spo_ps=4.8032, lag_at_zero_ps=4.8032 | offset ss_hot_low vout=0.7: q=-1.9816e-15..7.7892e-16, dum_avg=0.70035, out_avg=0.7, dum_minus_out_mv=0.3538, spo_ps=4.5114, lag_at_zero_ps=4.5114 | row offset, missed on the schematic: 6.52076 ps (at most 6) at ss_hot_low vout=0.4; 3 values from 4.5114 to 6.5208, 1 outside | row offset_stretch, missed on the schematic: 6.52076 ps (at most 3) at ss_hot_low vout=0.4; 3 values from 4.5114 to 6.5208, 3 outside | Not a sign-off. Schematic of chasp_pfd, chasp_drv; runs in build/crossings/ss_hot_low/offset/spec
+   offset ss_hot_low vout=0.4: q=-2.263e-15..4.1286e-16, dum_avg=0.40015, out_avg=0.4, dum_minus_out_mv=0.1458, spo_ps=6.4913, lag_at_zero_ps=6.4913
+   offset ss_hot_low vout=0.55: q=-2.0684e-15..6.5874e-16, dum_avg=0.55021, out_avg=0.55, dum_minus_out_mv=0.2097, spo_ps=4.7898, lag_at_zero_ps=4.7898
+   offset ss_hot_low vout=0.7: q=-1.9715e-15..7.8315e-16, dum_avg=0.70041, out_avg=0.7, dum_minus_out_mv=0.4127, spo_ps=4.4695, lag_at_zero_ps=4.4695
+   row offset, missed on the schematic: 6.49127 ps (at most 6) at ss_hot_low vout=0.4; 3 values from 4.4695 to 6.4913, 1 outside
+   row offset_stretch, missed on the schematic: 6.49127 ps (at most 3) at ss_hot_low vout=0.4; 3 values from 4.4695 to 6.4913, 3 outside
+   run failed (exit 1): offset ss_hot_low vout=0.55: q=-2.0684e-15..6.5874e-16, dum_avg=0.55021, out_avg=0.55, dum_minus_out_mv=0.2097, spo_ps=4.7898, lag_at_zero_ps=4.7898 | offset ss_hot_low vout=0.7: q=-1.9715e-15..7.8315e-16, dum_avg=0.70041, out_avg=0.7, dum_minus_out_mv=0.4127, spo_ps=4.4695, lag_at_zero_ps=4.4695 | row offset, missed on the schematic: 6.49127 ps (at most 6) at ss_hot_low vout=0.4; 3 values from 4.4695 to 6.4913, 1 outside | row offset_stretch, missed on the schematic: 6.49127 ps (at most 3) at ss_hot_low vout=0.4; 3 values from 4.4695 to 6.4913, 3 outside | Not a sign-off. Schematic of chasp_pfd, chasp_drv; runs in build/crossings/ss_hot_low/offset/spec
 
 ff_cold_high / reset
 --------------------
@@ -72,32 +72,32 @@ ff_cold_high / currents
 
 ::
 
-   currents ff_cold_high: iout=-0.00010151..0.00010115, src_p_ff=93.962, src_n_ff=140.79, src_nodes_ff=234.76, mismatch_high_pct=0.47004, range_high_error_pct=1.332, mismatch_low_pct=0.34152, range_low_error_pct=1.3044
-   row mismatch_high, met on the schematic: 0.470045 % (at most 4) at ff_cold_high
-   row mismatch_low, met on the schematic: 0.34152 % (at most 4) at ff_cold_high
-   row mismatch_high_stretch, met on the schematic: 0.470045 % (at most 2) at ff_cold_high
-   row mismatch_low_stretch, met on the schematic: 0.34152 % (at most 2) at ff_cold_high
-   row range_high, met on the schematic: 1.332 % (at most 10) at ff_cold_high
-   row range_low, met on the schematic: 1.3044 % (at most 10) at ff_cold_high
+   currents ff_cold_high: iout=-0.00010154..0.00010116, src_p_ff=93.962, src_n_ff=140.79, src_nodes_ff=234.76, mismatch_high_pct=0.50055, range_high_error_pct=1.371, mismatch_low_pct=0.36706, range_low_error_pct=1.3448
+   row mismatch_high, met on the schematic: 0.50055 % (at most 4) at ff_cold_high
+   row mismatch_low, met on the schematic: 0.367062 % (at most 4) at ff_cold_high
+   row mismatch_high_stretch, met on the schematic: 0.50055 % (at most 2) at ff_cold_high
+   row mismatch_low_stretch, met on the schematic: 0.367062 % (at most 2) at ff_cold_high
+   row range_high, met on the schematic: 1.371 % (at most 10) at ff_cold_high
+   row range_low, met on the schematic: 1.3448 % (at most 10) at ff_cold_high
 
 ff_cold_high / buffer
 ---------------------
 
 ::
 
-   buffer ff_cold_high: unity_hz=3.7672e+07..4.1216e+07, phase_cross=-102.4..-100.83, coupling_f=6.7284e-13..6.9499e-13, phase_margin_deg=77.604..79.17, unity_gain_mhz=37.672..41.216, dc_gain_db=86.034..86.696, coupling_ff=672.84..694.99, gm_ms=1517.5..1572.1, dum_minus_out_mv=0.01352..0.16801
-   row buffer_pm, met: 77.6042 deg (at least 55) at ff_cold_high; 3 values from 77.604 to 79.17
+   buffer ff_cold_high: unity_hz=3.3176e+07..3.6178e+07, phase_cross=-103.74..-103.27, coupling_f=6.7348e-13..6.9565e-13, phase_margin_deg=76.26..76.73, unity_gain_mhz=33.176..36.178, dc_gain_db=85.692..86.366, coupling_ff=673.48..695.65, gm_ms=1220.3..1259.2, dum_minus_out_mv=0.026721..0.23892
+   row buffer_pm, met: 76.2604 deg (at least 55) at ff_cold_high; 3 values from 76.26 to 76.73
 
 ff_cold_high / offset
 ---------------------
 
 ::
 
-   offset ff_cold_high vout=0.4: q=-8.1591e-16..1.7446e-15, dum_avg=0.40006, out_avg=0.4, dum_minus_out_mv=0.0634, spo_ps=3.2531, lag_at_zero_ps=-3.2531
-   offset ff_cold_high vout=0.55: q=-1.1933e-15..1.4514e-15, dum_avg=0.55006, out_avg=0.55, dum_minus_out_mv=0.0589, spo_ps=0.70142, lag_at_zero_ps=-0.70142
-   offset ff_cold_high vout=0.7: q=-2.2313e-15..5.0019e-16, dum_avg=0.70008, out_avg=0.7, dum_minus_out_mv=0.0791, spo_ps=5.9292, lag_at_zero_ps=5.9292
-   row offset, met on the schematic: 5.92917 ps (at most 6) at ff_cold_high vout=0.7; 3 values from 0.70142 to 5.9292
-   row offset_stretch, missed on the schematic: 5.92917 ps (at most 3) at ff_cold_high vout=0.7; 3 values from 0.70142 to 5.9292, 2 outside
+   offset ff_cold_high vout=0.4: q=-8.0677e-16..1.7358e-15, dum_avg=0.40008, out_avg=0.4, dum_minus_out_mv=0.0826, spo_ps=3.2097, lag_at_zero_ps=-3.2097
+   offset ff_cold_high vout=0.55: q=-1.1824e-15..1.4443e-15, dum_avg=0.55008, out_avg=0.55, dum_minus_out_mv=0.0817, spo_ps=0.72216, lag_at_zero_ps=-0.72216
+   offset ff_cold_high vout=0.7: q=-2.2126e-15..4.9988e-16, dum_avg=0.7001, out_avg=0.7, dum_minus_out_mv=0.1044, spo_ps=5.9063, lag_at_zero_ps=5.9063
+   row offset, met on the schematic: 5.90634 ps (at most 6) at ff_cold_high vout=0.7; 3 values from 0.72216 to 5.9063
+   row offset_stretch, missed on the schematic: 5.90634 ps (at most 3) at ff_cold_high vout=0.7; 3 values from 0.72216 to 5.9063, 2 outside
 
 ff_hot_low / reset
 ------------------
@@ -113,33 +113,33 @@ ff_hot_low / currents
 
 ::
 
-   currents ff_hot_low: iout=-0.00010585..0.00010504, src_p_ff=115.98, src_n_ff=146, src_nodes_ff=261.98, mismatch_high_pct=1.3514, range_high_error_pct=5.526, mismatch_low_pct=1.5295, range_low_error_pct=5.588
-   row mismatch_high, met on the schematic: 1.35142 % (at most 4) at ff_hot_low
-   row mismatch_low, met on the schematic: 1.52947 % (at most 4) at ff_hot_low
-   row mismatch_high_stretch, met on the schematic: 1.35142 % (at most 2) at ff_hot_low
-   row mismatch_low_stretch, met on the schematic: 1.52947 % (at most 2) at ff_hot_low
-   row range_high, met on the schematic: 5.526 % (at most 10) at ff_hot_low
-   row range_low, met on the schematic: 5.588 % (at most 10) at ff_hot_low
+   currents ff_hot_low: iout=-0.00010593..0.00010505, src_p_ff=115.98, src_n_ff=146, src_nodes_ff=261.98, mismatch_high_pct=1.2964, range_high_error_pct=5.565, mismatch_low_pct=1.6196, range_low_error_pct=5.658
+   row mismatch_high, met on the schematic: 1.29644 % (at most 4) at ff_hot_low
+   row mismatch_low, met on the schematic: 1.6196 % (at most 4) at ff_hot_low
+   row mismatch_high_stretch, met on the schematic: 1.29644 % (at most 2) at ff_hot_low
+   row mismatch_low_stretch, met on the schematic: 1.6196 % (at most 2) at ff_hot_low
+   row range_high, met on the schematic: 5.565 % (at most 10) at ff_hot_low
+   row range_low, met on the schematic: 5.658 % (at most 10) at ff_hot_low
 
 ff_hot_low / buffer
 -------------------
 
 ::
 
-   buffer ff_hot_low: unity_hz=1.3926e+07..1.713e+07, phase_cross=-102.09..-99.648, coupling_f=5.2028e-13..6.3705e-13, phase_margin_deg=77.909..80.352, unity_gain_mhz=13.926..17.13, dc_gain_db=75.385..80.326, coupling_ff=520.28..637.05, gm_ms=339.75..617.78, dum_minus_out_mv=0.018795..1.505
-   row buffer_pm, met: 77.909 deg (at least 55) at ff_hot_low; 3 values from 77.909 to 80.352
+   buffer ff_hot_low: unity_hz=1.3331e+07..1.6209e+07, phase_cross=-107.51..-104.71, coupling_f=5.2546e-13..6.4247e-13, phase_margin_deg=72.491..75.288, unity_gain_mhz=13.331..16.209, dc_gain_db=72.901..77.712, coupling_ff=525.46..642.47, gm_ms=210.16..369.35, dum_minus_out_mv=0.03949..4.2694
+   row buffer_pm, met: 72.4911 deg (at least 55) at ff_hot_low; 3 values from 72.491 to 75.288
 
 ff_hot_low / offset
 -------------------
 
 ::
 
-   offset ff_hot_low vout=0.4: q=-2.1598e-15..5.0719e-16, dum_avg=0.40011, out_avg=0.4, dum_minus_out_mv=0.1094, spo_ps=6.5535, lag_at_zero_ps=6.5535
-   offset ff_hot_low vout=0.55: q=-2.4112e-15..3.7359e-16, dum_avg=0.55013, out_avg=0.55, dum_minus_out_mv=0.134, spo_ps=7.4905, lag_at_zero_ps=7.4905
-   offset ff_hot_low vout=0.7: q=-2.2867e-15..5.7925e-16, dum_avg=0.70025, out_avg=0.7, dum_minus_out_mv=0.2536, spo_ps=6.3019, lag_at_zero_ps=6.3019
-   row offset, missed on the schematic: 7.49047 ps (at most 6) at ff_hot_low vout=0.55; 3 values from 6.3019 to 7.4905, 3 outside
-   row offset_stretch, missed on the schematic: 7.49047 ps (at most 3) at ff_hot_low vout=0.55; 3 values from 6.3019 to 7.4905, 3 outside
-   run failed (exit 1): offset ff_hot_low vout=0.55: q=-2.4112e-15..3.7359e-16, dum_avg=0.55013, out_avg=0.55, dum_minus_out_mv=0.134, spo_ps=7.4905, lag_at_zero_ps=7.4905 | offset ff_hot_low vout=0.7: q=-2.2867e-15..5.7925e-16, dum_avg=0.70025, out_avg=0.7, dum_minus_out_mv=0.2536, spo_ps=6.3019, lag_at_zero_ps=6.3019 | row offset, missed on the schematic: 7.49047 ps (at most 6) at ff_hot_low vout=0.55; 3 values from 6.3019 to 7.4905, 3 outside | row offset_stretch, missed on the schematic: 7.49047 ps (at most 3) at ff_hot_low vout=0.55; 3 values from 6.3019 to 7.4905, 3 outside | Not a sign-off. Schematic of chasp_pfd, chasp_drv; runs in build/crossings/ff_hot_low/offset/spec
+   offset ff_hot_low vout=0.4: q=-2.1388e-15..5.1585e-16, dum_avg=0.40017, out_avg=0.4, dum_minus_out_mv=0.1732, spo_ps=6.4702, lag_at_zero_ps=6.4702
+   offset ff_hot_low vout=0.55: q=-2.3933e-15..3.7932e-16, dum_avg=0.5502, out_avg=0.55, dum_minus_out_mv=0.1986, spo_ps=7.5719, lag_at_zero_ps=7.5719
+   offset ff_hot_low vout=0.7: q=-2.265e-15..5.8999e-16, dum_avg=0.70037, out_avg=0.7, dum_minus_out_mv=0.3703, spo_ps=6.2122, lag_at_zero_ps=6.2122
+   row offset, missed on the schematic: 7.57188 ps (at most 6) at ff_hot_low vout=0.55; 3 values from 6.2122 to 7.5719, 3 outside
+   row offset_stretch, missed on the schematic: 7.57188 ps (at most 3) at ff_hot_low vout=0.55; 3 values from 6.2122 to 7.5719, 3 outside
+   run failed (exit 1): offset ff_hot_low vout=0.55: q=-2.3933e-15..3.7932e-16, dum_avg=0.5502, out_avg=0.55, dum_minus_out_mv=0.1986, spo_ps=7.5719, lag_at_zero_ps=7.5719 | offset ff_hot_low vout=0.7: q=-2.265e-15..5.8999e-16, dum_avg=0.70037, out_avg=0.7, dum_minus_out_mv=0.3703, spo_ps=6.2122, lag_at_zero_ps=6.2122 | row offset, missed on the schematic: 7.57188 ps (at most 6) at ff_hot_low vout=0.55; 3 values from 6.2122 to 7.5719, 3 outside | row offset_stretch, missed on the schematic: 7.57188 ps (at most 3) at ff_hot_low vout=0.55; 3 values from 6.2122 to 7.5719, 3 outside | Not a sign-off. Schematic of chasp_pfd, chasp_drv; runs in build/crossings/ff_hot_low/offset/spec
 
 sf_cold_low / reset
 -------------------
@@ -155,32 +155,32 @@ sf_cold_low / currents
 
 ::
 
-   currents sf_cold_low: iout=-0.00010137..0.00010108, src_p_ff=111.93, src_n_ff=146.19, src_nodes_ff=258.12, mismatch_high_pct=0.47463, range_high_error_pct=1.347, mismatch_low_pct=0.47734, range_low_error_pct=1.3608
-   row mismatch_high, met on the schematic: 0.474632 % (at most 4) at sf_cold_low
-   row mismatch_low, met on the schematic: 0.47734 % (at most 4) at sf_cold_low
-   row mismatch_high_stretch, met on the schematic: 0.474632 % (at most 2) at sf_cold_low
-   row mismatch_low_stretch, met on the schematic: 0.47734 % (at most 2) at sf_cold_low
-   row range_high, met on the schematic: 1.347 % (at most 10) at sf_cold_low
-   row range_low, met on the schematic: 1.3608 % (at most 10) at sf_cold_low
+   currents sf_cold_low: iout=-0.00010149..0.00010109, src_p_ff=111.93, src_n_ff=146.19, src_nodes_ff=258.12, mismatch_high_pct=0.52198, range_high_error_pct=1.487, mismatch_low_pct=0.503, range_low_error_pct=1.3728
+   row mismatch_high, met on the schematic: 0.521976 % (at most 4) at sf_cold_low
+   row mismatch_low, met on the schematic: 0.503003 % (at most 4) at sf_cold_low
+   row mismatch_high_stretch, met on the schematic: 0.521976 % (at most 2) at sf_cold_low
+   row mismatch_low_stretch, met on the schematic: 0.503003 % (at most 2) at sf_cold_low
+   row range_high, met on the schematic: 1.487 % (at most 10) at sf_cold_low
+   row range_low, met on the schematic: 1.3728 % (at most 10) at sf_cold_low
 
 sf_cold_low / buffer
 --------------------
 
 ::
 
-   buffer sf_cold_low: unity_hz=1.6911e+07..3.3622e+07, phase_cross=-99.116..-87.656, coupling_f=3.6757e-13..6.5905e-13, phase_margin_deg=80.884..92.344, unity_gain_mhz=16.911..33.622, dc_gain_db=74.827..83.905, coupling_ff=367.57..659.05, gm_ms=372.66..1149.6, dum_minus_out_mv=0.029494..0.90105
-   row buffer_pm, met: 80.8842 deg (at least 55) at sf_cold_low; 3 values from 80.884 to 92.344
+   buffer sf_cold_low: unity_hz=1.5929e+07..2.8788e+07, phase_cross=-101.33..-92.826, coupling_f=3.6823e-13..6.5962e-13, phase_margin_deg=78.667..87.174, unity_gain_mhz=15.929..28.788, dc_gain_db=74.69..83.628, coupling_ff=368.23..659.62, gm_ms=290.47..901.51, dum_minus_out_mv=0.042763..1.2597
+   row buffer_pm, met: 78.6672 deg (at least 55) at sf_cold_low; 3 values from 78.667 to 87.174
 
 sf_cold_low / offset
 --------------------
 
 ::
 
-   offset sf_cold_low vout=0.4: q=-1.9452e-15..6.9755e-16, dum_avg=0.40011, out_avg=0.4, dum_minus_out_mv=0.1124, spo_ps=4.2998, lag_at_zero_ps=4.2998
-   offset sf_cold_low vout=0.55: q=-2.1937e-15..5.2479e-16, dum_avg=0.55016, out_avg=0.55, dum_minus_out_mv=0.1604, spo_ps=5.7357, lag_at_zero_ps=5.7357
-   offset sf_cold_low vout=0.7: q=-2.2298e-15..6.1529e-16, dum_avg=0.70041, out_avg=0.7, dum_minus_out_mv=0.4137, spo_ps=5.2828, lag_at_zero_ps=5.2828
-   row offset, met on the schematic: 5.73568 ps (at most 6) at sf_cold_low vout=0.55; 3 values from 4.2998 to 5.7357
-   row offset_stretch, missed on the schematic: 5.73568 ps (at most 3) at sf_cold_low vout=0.55; 3 values from 4.2998 to 5.7357, 3 outside
+   offset sf_cold_low vout=0.4: q=-1.9316e-15..6.9654e-16, dum_avg=0.40014, out_avg=0.4, dum_minus_out_mv=0.1396, spo_ps=4.2776, lag_at_zero_ps=4.2776
+   offset sf_cold_low vout=0.55: q=-2.1824e-15..5.2321e-16, dum_avg=0.55019, out_avg=0.55, dum_minus_out_mv=0.1943, spo_ps=5.7291, lag_at_zero_ps=5.7291
+   offset sf_cold_low vout=0.7: q=-2.2176e-15..6.1718e-16, dum_avg=0.70048, out_avg=0.7, dum_minus_out_mv=0.4774, spo_ps=5.2546, lag_at_zero_ps=5.2546
+   row offset, met on the schematic: 5.72915 ps (at most 6) at sf_cold_low vout=0.55; 3 values from 4.2776 to 5.7291
+   row offset_stretch, missed on the schematic: 5.72915 ps (at most 3) at sf_cold_low vout=0.55; 3 values from 4.2776 to 5.7291, 3 outside
 
 fs_cold_low / reset
 -------------------
@@ -188,40 +188,40 @@ fs_cold_low / reset
 ::
 
    reset fs_cold_low temp=-40: up_fall=3.1324e-09, dn_fall=3.1325e-09, up_rise=3.2601e-09, dn_rise=3.2597e-09, width_ps=127.28
-   reset fs_cold_low temp=105: up_fall=3.1336e-09, dn_fall=3.1337e-09, up_rise=3.2634e-09, dn_rise=3.263e-09, width_ps=129.27
-   row reset_width, met on the schematic: 129.27 ps (at most 150) at fs_cold_low temp=105; 2 values from 127.28 to 129.27
+   reset fs_cold_low temp=105: up_fall=3.1336e-09, dn_fall=3.1337e-09, up_rise=3.2637e-09, dn_rise=3.2632e-09, width_ps=129.52
+   row reset_width, met on the schematic: 129.52 ps (at most 150) at fs_cold_low temp=105; 2 values from 127.28 to 129.52
 
 fs_cold_low / currents
 ----------------------
 
 ::
 
-   currents fs_cold_low: iout=-0.00010145..0.00010097, src_p_ff=120.62, src_n_ff=143.67, src_nodes_ff=264.29, mismatch_high_pct=0.65469, range_high_error_pct=1.434, mismatch_low_pct=0.64157, range_low_error_pct=1.4032
-   row mismatch_high, met on the schematic: 0.654687 % (at most 4) at fs_cold_low
-   row mismatch_low, met on the schematic: 0.641573 % (at most 4) at fs_cold_low
-   row mismatch_high_stretch, met on the schematic: 0.654687 % (at most 2) at fs_cold_low
-   row mismatch_low_stretch, met on the schematic: 0.641573 % (at most 2) at fs_cold_low
-   row range_high, met on the schematic: 1.434 % (at most 10) at fs_cold_low
-   row range_low, met on the schematic: 1.4032 % (at most 10) at fs_cold_low
+   currents fs_cold_low: iout=-0.00010158..0.00010098, src_p_ff=120.62, src_n_ff=143.67, src_nodes_ff=264.29, mismatch_high_pct=0.69707, range_high_error_pct=1.579, mismatch_low_pct=0.65854, range_low_error_pct=1.434
+   row mismatch_high, met on the schematic: 0.697071 % (at most 4) at fs_cold_low
+   row mismatch_low, met on the schematic: 0.658536 % (at most 4) at fs_cold_low
+   row mismatch_high_stretch, met on the schematic: 0.697071 % (at most 2) at fs_cold_low
+   row mismatch_low_stretch, met on the schematic: 0.658536 % (at most 2) at fs_cold_low
+   row range_high, met on the schematic: 1.579 % (at most 10) at fs_cold_low
+   row range_low, met on the schematic: 1.434 % (at most 10) at fs_cold_low
 
 fs_cold_low / buffer
 --------------------
 
 ::
 
-   buffer fs_cold_low: unity_hz=1.6086e+07..3.2497e+07, phase_cross=-98.678..-87.955, coupling_f=3.4813e-13..6.4668e-13, phase_margin_deg=81.322..92.045, unity_gain_mhz=16.086..32.497, dc_gain_db=75.495..84.767, coupling_ff=348.13..646.68, gm_ms=390.14..1238.1, dum_minus_out_mv=0.02957..0.86927
-   row buffer_pm, met: 81.322 deg (at least 55) at fs_cold_low; 3 values from 81.322 to 92.045
+   buffer fs_cold_low: unity_hz=1.524e+07..2.8066e+07, phase_cross=-101.22..-92.989, coupling_f=3.4868e-13..6.4712e-13, phase_margin_deg=78.776..87.011, unity_gain_mhz=15.24..28.066, dc_gain_db=75.44..84.575, coupling_ff=348.68..647.12, gm_ms=308.72..985.84, dum_minus_out_mv=0.041173..1.1769
+   row buffer_pm, met: 78.7759 deg (at least 55) at fs_cold_low; 3 values from 78.776 to 87.011
 
 fs_cold_low / offset
 --------------------
 
 ::
 
-   offset fs_cold_low vout=0.4: q=-1.2035e-15..1.2873e-15, dum_avg=0.40012, out_avg=0.4, dum_minus_out_mv=0.1161, spo_ps=0.64641, lag_at_zero_ps=-0.64641
-   offset fs_cold_low vout=0.55: q=-1.349e-15..1.183e-15, dum_avg=0.55021, out_avg=0.55, dum_minus_out_mv=0.2149, spo_ps=0.38911, lag_at_zero_ps=0.38911
-   offset fs_cold_low vout=0.7: q=-1.2813e-15..1.3328e-15, dum_avg=0.70039, out_avg=0.7, dum_minus_out_mv=0.3938, spo_ps=0.48947, lag_at_zero_ps=-0.48947
-   row offset, met on the schematic: 0.646409 ps (at most 6) at fs_cold_low vout=0.4; 3 values from 0.38911 to 0.64641
-   row offset_stretch, met on the schematic: 0.646409 ps (at most 3) at fs_cold_low vout=0.4; 3 values from 0.38911 to 0.64641
+   offset fs_cold_low vout=0.4: q=-1.1932e-15..1.2838e-15, dum_avg=0.40014, out_avg=0.4, dum_minus_out_mv=0.1388, spo_ps=0.60686, lag_at_zero_ps=-0.60686
+   offset fs_cold_low vout=0.55: q=-1.3412e-15..1.1797e-15, dum_avg=0.55025, out_avg=0.55, dum_minus_out_mv=0.2531, spo_ps=0.37465, lag_at_zero_ps=0.37465
+   offset fs_cold_low vout=0.7: q=-1.2734e-15..1.3314e-15, dum_avg=0.70045, out_avg=0.7, dum_minus_out_mv=0.4518, spo_ps=0.46721, lag_at_zero_ps=-0.46721
+   row offset, met on the schematic: 0.606857 ps (at most 6) at fs_cold_low vout=0.4; 3 values from 0.37465 to 0.60686
+   row offset_stretch, met on the schematic: 0.606857 ps (at most 3) at fs_cold_low vout=0.4; 3 values from 0.37465 to 0.60686
 
 tt_res_high_cap_low / reset
 ---------------------------
@@ -237,32 +237,32 @@ tt_res_high_cap_low / currents
 
 ::
 
-   currents tt_res_high_cap_low: iout=-0.00010153..0.00010075, src_p_ff=101.49, src_n_ff=138.76, src_nodes_ff=240.26, mismatch_high_pct=1.0047, range_high_error_pct=1.425, mismatch_low_pct=0.91468, range_low_error_pct=1.4524
-   row mismatch_high, met on the schematic: 1.00471 % (at most 4) at tt_res_high_cap_low
-   row mismatch_low, met on the schematic: 0.914684 % (at most 4) at tt_res_high_cap_low
-   row mismatch_high_stretch, met on the schematic: 1.00471 % (at most 2) at tt_res_high_cap_low
-   row mismatch_low_stretch, met on the schematic: 0.914684 % (at most 2) at tt_res_high_cap_low
-   row range_high, met on the schematic: 1.425 % (at most 10) at tt_res_high_cap_low
-   row range_low, met on the schematic: 1.4524 % (at most 10) at tt_res_high_cap_low
+   currents tt_res_high_cap_low: iout=-0.00010163..0.00010073, src_p_ff=101.49, src_n_ff=138.76, src_nodes_ff=240.26, mismatch_high_pct=1.1122, range_high_error_pct=1.51, mismatch_low_pct=0.94413, range_low_error_pct=1.4468
+   row mismatch_high, met on the schematic: 1.11217 % (at most 4) at tt_res_high_cap_low
+   row mismatch_low, met on the schematic: 0.944128 % (at most 4) at tt_res_high_cap_low
+   row mismatch_high_stretch, met on the schematic: 1.11217 % (at most 2) at tt_res_high_cap_low
+   row mismatch_low_stretch, met on the schematic: 0.944128 % (at most 2) at tt_res_high_cap_low
+   row range_high, met on the schematic: 1.51 % (at most 10) at tt_res_high_cap_low
+   row range_low, met on the schematic: 1.4468 % (at most 10) at tt_res_high_cap_low
 
 tt_res_high_cap_low / buffer
 ----------------------------
 
 ::
 
-   buffer tt_res_high_cap_low: unity_hz=2.2841e+07..2.9315e+07, phase_cross=-96.882..-92.089, coupling_f=5.2338e-13..6.2509e-13, phase_margin_deg=83.118..87.911, unity_gain_mhz=22.841..29.315, dc_gain_db=82.851..86.738, coupling_ff=523.38..625.09, gm_ms=817.26..1414.8, dum_minus_out_mv=0.011156..0.34499
-   row buffer_pm, met: 83.1176 deg (at least 55) at tt_res_high_cap_low; 3 values from 83.118 to 87.911
+   buffer tt_res_high_cap_low: unity_hz=2.0786e+07..2.5749e+07, phase_cross=-100.17..-96.746, coupling_f=5.2393e-13..6.2564e-13, phase_margin_deg=79.827..83.254, unity_gain_mhz=20.786..25.749, dc_gain_db=82.444..86.26, coupling_ff=523.93..625.64, gm_ms=632.86..1093.1, dum_minus_out_mv=0.023593..0.51773
+   row buffer_pm, met: 79.8268 deg (at least 55) at tt_res_high_cap_low; 3 values from 79.827 to 83.254
 
 tt_res_high_cap_low / offset
 ----------------------------
 
 ::
 
-   offset tt_res_high_cap_low vout=0.4: q=-1.2989e-15..1.1775e-15, dum_avg=0.40009, out_avg=0.4, dum_minus_out_mv=0.0889, spo_ps=0.19993, lag_at_zero_ps=0.19993
-   offset tt_res_high_cap_low vout=0.55: q=-1.6086e-15..9.1879e-16, dum_avg=0.55009, out_avg=0.55, dum_minus_out_mv=0.0885, spo_ps=2.411, lag_at_zero_ps=2.411
-   offset tt_res_high_cap_low vout=0.7: q=-1.912e-15..7.2333e-16, dum_avg=0.70013, out_avg=0.7, dum_minus_out_mv=0.1324, spo_ps=4.7425, lag_at_zero_ps=4.7425
-   row offset, met on the schematic: 4.74255 ps (at most 6) at tt_res_high_cap_low vout=0.7; 3 values from 0.19993 to 4.7425
-   row offset_stretch, missed on the schematic: 4.74255 ps (at most 3) at tt_res_high_cap_low vout=0.7; 3 values from 0.19993 to 4.7425, 1 outside
+   offset tt_res_high_cap_low vout=0.4: q=-1.2881e-15..1.1748e-15, dum_avg=0.40011, out_avg=0.4, dum_minus_out_mv=0.1136, spo_ps=0.16707, lag_at_zero_ps=0.16707
+   offset tt_res_high_cap_low vout=0.55: q=-1.5972e-15..9.1689e-16, dum_avg=0.55011, out_avg=0.55, dum_minus_out_mv=0.1143, spo_ps=2.3884, lag_at_zero_ps=2.3884
+   offset tt_res_high_cap_low vout=0.7: q=-1.9001e-15..7.2346e-16, dum_avg=0.70017, out_avg=0.7, dum_minus_out_mv=0.1733, spo_ps=4.7166, lag_at_zero_ps=4.7166
+   row offset, met on the schematic: 4.7166 ps (at most 6) at tt_res_high_cap_low vout=0.7; 3 values from 0.16707 to 4.7166
+   row offset_stretch, missed on the schematic: 4.7166 ps (at most 3) at tt_res_high_cap_low vout=0.7; 3 values from 0.16707 to 4.7166, 1 outside
 
 tt_res_low_cap_high / reset
 ---------------------------
@@ -278,31 +278,31 @@ tt_res_low_cap_high / currents
 
 ::
 
-   currents tt_res_low_cap_high: iout=-0.00010152..0.00010073, src_p_ff=99.67, src_n_ff=134.57, src_nodes_ff=234.24, mismatch_high_pct=0.98896, range_high_error_pct=1.428, mismatch_low_pct=0.77951, range_low_error_pct=1.396
-   row mismatch_high, met on the schematic: 0.988957 % (at most 4) at tt_res_low_cap_high
-   row mismatch_low, met on the schematic: 0.779506 % (at most 4) at tt_res_low_cap_high
-   row mismatch_high_stretch, met on the schematic: 0.988957 % (at most 2) at tt_res_low_cap_high
-   row mismatch_low_stretch, met on the schematic: 0.779506 % (at most 2) at tt_res_low_cap_high
-   row range_high, met on the schematic: 1.428 % (at most 10) at tt_res_low_cap_high
-   row range_low, met on the schematic: 1.396 % (at most 10) at tt_res_low_cap_high
+   currents tt_res_low_cap_high: iout=-0.00010155..0.00010072, src_p_ff=99.67, src_n_ff=134.57, src_nodes_ff=234.24, mismatch_high_pct=1.0156, range_high_error_pct=1.495, mismatch_low_pct=0.82373, range_low_error_pct=1.432
+   row mismatch_high, met on the schematic: 1.01557 % (at most 4) at tt_res_low_cap_high
+   row mismatch_low, met on the schematic: 0.823726 % (at most 4) at tt_res_low_cap_high
+   row mismatch_high_stretch, met on the schematic: 1.01557 % (at most 2) at tt_res_low_cap_high
+   row mismatch_low_stretch, met on the schematic: 0.823726 % (at most 2) at tt_res_low_cap_high
+   row range_high, met on the schematic: 1.495 % (at most 10) at tt_res_low_cap_high
+   row range_low, met on the schematic: 1.432 % (at most 10) at tt_res_low_cap_high
 
 tt_res_low_cap_high / buffer
 ----------------------------
 
 ::
 
-   buffer tt_res_low_cap_high: unity_hz=1.6019e+07..1.9451e+07, phase_cross=-93.615..-92.004, coupling_f=5.2128e-13..6.2309e-13, phase_margin_deg=86.385..87.996, unity_gain_mhz=16.019..19.451, dc_gain_db=82.851..86.738, coupling_ff=521.28..623.09, gm_ms=817.26..1414.8, dum_minus_out_mv=0.011156..0.34499
-   row buffer_pm, met: 86.3851 deg (at least 55) at tt_res_low_cap_high; 3 values from 86.385 to 87.996
+   buffer tt_res_low_cap_high: unity_hz=1.5103e+07..1.7989e+07, phase_cross=-99.205..-97.376, coupling_f=5.2171e-13..6.2353e-13, phase_margin_deg=80.795..82.624, unity_gain_mhz=15.103..17.989, dc_gain_db=82.444..86.26, coupling_ff=521.71..623.53, gm_ms=632.86..1093.1, dum_minus_out_mv=0.023593..0.51773
+   row buffer_pm, met: 80.7947 deg (at least 55) at tt_res_low_cap_high; 3 values from 80.795 to 82.624
 
 tt_res_low_cap_high / offset
 ----------------------------
 
 ::
 
-   offset tt_res_low_cap_high vout=0.4: q=-1.3095e-15..1.1756e-15, dum_avg=0.40009, out_avg=0.4, dum_minus_out_mv=0.0851, spo_ps=0.27537, lag_at_zero_ps=0.27537
-   offset tt_res_low_cap_high vout=0.55: q=-1.6177e-15..9.1824e-16, dum_avg=0.55009, out_avg=0.55, dum_minus_out_mv=0.0867, spo_ps=2.4393, lag_at_zero_ps=2.4393
-   offset tt_res_low_cap_high vout=0.7: q=-1.9191e-15..7.2477e-16, dum_avg=0.70013, out_avg=0.7, dum_minus_out_mv=0.1327, spo_ps=4.7505, lag_at_zero_ps=4.7505
-   row offset, met on the schematic: 4.75052 ps (at most 6) at tt_res_low_cap_high vout=0.7; 3 values from 0.27537 to 4.7505
-   row offset_stretch, missed on the schematic: 4.75052 ps (at most 3) at tt_res_low_cap_high vout=0.7; 3 values from 0.27537 to 4.7505, 1 outside
+   offset tt_res_low_cap_high vout=0.4: q=-1.3006e-15..1.1741e-15, dum_avg=0.40011, out_avg=0.4, dum_minus_out_mv=0.1117, spo_ps=0.213, lag_at_zero_ps=0.213
+   offset tt_res_low_cap_high vout=0.55: q=-1.6084e-15..9.1728e-16, dum_avg=0.55011, out_avg=0.55, dum_minus_out_mv=0.1126, spo_ps=2.4181, lag_at_zero_ps=2.4181
+   offset tt_res_low_cap_high vout=0.7: q=-1.9091e-15..7.2561e-16, dum_avg=0.70017, out_avg=0.7, dum_minus_out_mv=0.1736, spo_ps=4.7249, lag_at_zero_ps=4.7249
+   row offset, met on the schematic: 4.72489 ps (at most 6) at tt_res_low_cap_high vout=0.7; 3 values from 0.213 to 4.7249
+   row offset_stretch, missed on the schematic: 4.72489 ps (at most 3) at tt_res_low_cap_high vout=0.7; 3 values from 0.213 to 4.7249, 1 outside
 
 Rows missed or runs failed: 10.
