@@ -151,7 +151,7 @@ The plan was reviewed against the specification before design work began, with c
      - The planned 64-cycle enable hold (128 ns) is shorter than the enable settling at ss_cold (legs 65 to 112 ns, DUM 150 ns).
      - medium
      - The function bench prints the enable settling (legs within 2% and DUM within 1 mV of OUT) at every corner, and the hold of chasp_ctrl is set from its slow-corner value with 25% margin, at least 96 cycles.
-     - enable_settle_ns, printed by the function bench at every corner (92, 126 and 50 ns at tt, ss_cold and ff_hot, extracted, after the enable fixes of the third build); the hold itself waits for chasp_ctrl (not built yet)
+     - enable_settle_ns, printed by the function bench at every corner (94, 126 and 46 ns at tt, ss_cold and ff_hot, extracted, in the clean-clone sign-off of commit c10affa); the hold itself waits for chasp_ctrl (not built yet)
    * - D8
      - The up path drops about 86 mV at ss_cold, and the worst crossing (ss, 1.08 V, 105 C) was never run.
      - medium

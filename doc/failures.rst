@@ -172,25 +172,25 @@ Short staircase in the currents bench
    A currents bench with 25 ns steps read the low-range mismatch at 6.5% at tt and 18.3% at ss_cold (extracted) against 0.55% and 0.25% with 50 ns steps, because DUM had not followed the 50 mV step of OUT when the current was averaged. The steps stay 50 ns long, and only the first one, whose figures agree within 0.06% at 60 and 150 ns, was shortened.
 
 Class-AB idle up with wider output fingers
-   With the output devices in five and one fingers in place of fifteen and three, at the same W and L, the model's per-finger geometry raised the output idle, and the analog supply drew 416.1 uA against 387.6 uA at tt on the schematic. The power read 1.401 mW extracted in the clean-clone sign-off run of commit 5d7211c. Replicas of 0.86, 0.94 and 1.015 um (NMOS, with the PMOS in the same ratio) read 403, 396 and 390 uA, and the replicas are now 1.05 and 5.25 um, which brings the power back to 1.366 mW extracted. range_settle then reads 11, 11 and 15 ns and buffer_pm 81.3, 80.6 and 74.7 degrees at tt, ss_cold and ff_hot.
+   With the output devices in five and one fingers in place of fifteen and three, at the same W and L, the model's per-finger geometry raised the output idle, and the analog supply drew 416.1 uA against 387.6 uA at tt (`signoff sim signoff/chasp.toml power --schematic` on both trees). The power read 1.401 mW extracted in the clean-clone sign-off run of commit 5d7211c. Replicas of 0.86, 0.94 and 1.015 um (NMOS, with the PMOS in the same ratio) read 403, 396 and 390 uA on the schematic, and the replicas are now 1.05 and 5.25 um, which brings the power back to 1.366 mW extracted. In the clean-clone sign-off of commit c10affa range_settle reads 11, 11 and 15 ns and buffer_pm 81.3, 80.6 and 74.7 degrees at tt, ss_cold and ff_hot, extracted.
 
 Planted fault out of step with the netlist
    The cascode-bias fault patch carried the NMOS cascode lines with four fingers. Once they had two, its hunk no longer applied, and the fault check of the clean-clone sign-off run of commit 5d7211c failed with a patch error. The patch was made again from the present netlist, and the patched copy read mismatch_low of 112.4% at ss_cold.
 
 Metastable PFD in a sampled offset run
-   Once the offset bench measured the second REF edge, one sampled run of the clean-clone sign-off of commit bf43d99 (sample 8, OUT 0.4 V) lost its bracket: every lag read 5 to 15 fC. Its operating point had left UP_N at 0.54 V, the first cycle pumped 135 fC, and DUM then stood 25 mV above OUT and came back by only a few mV a cycle. A nodeset did not move the operating point. The offset deck now starts the PFD reset with an initial condition on UP_N and DN_N, after which that sample's charge per cycle holds within 0.02 fC from the first cycle, and the nominal figures are unchanged.
+   Once the offset bench measured the second REF edge, one sampled run of the clean-clone sign-off of commit bf43d99 (sample 8, OUT 0.4 V) lost its bracket: every lag read 5 to 15 fC. Its operating point had left UP_N at 0.54 V, the first cycle pumped 135 fC, and DUM then stood 25 mV above OUT and came back by only a few mV a cycle. A nodeset did not move the operating point. The offset deck now starts the PFD reset with an initial condition on UP_N and DN_N, after which that sample's charge per cycle holds within 0.02 fC from the first cycle (a copy of the deck run with plain ngspice on the cells of that run), and the nominal figures at tt are unchanged (`signoff sim`, extracted).
 
 Enable settling, third build
 ----------------------------
 
 DUM floating while disabled
-   With every buffer branch off, DUM rested near 0.04 V on leakage. At EN the source nodes swung between DUM and OUT, OUT fell from 0.55 to 0.39 V by charge sharing, and the down legs and their cascodes stayed in triode until the buffer had lifted DUM, about 150 ns later. At ss_cold the function deck's operating point did not converge at all once the core had its wider fingers. A 1 um transmission gate now ties DUM to the pump output while EN is low.
+   In probes of the bias nodes after EN (schematic, tt), with every buffer branch off, DUM rested near 0.04 V on leakage. At EN the source nodes swung between DUM and OUT, OUT fell from 0.55 to 0.39 V by charge sharing, and the down legs and their cascodes stayed in triode until the buffer had lifted DUM, about 150 ns later. At ss_cold the function deck's operating point did not converge at all once the core had its wider fingers. A 1 um transmission gate now ties DUM to the pump output while EN is low.
 
 Leg channel charge on the bias arrays
-   When the legs leave triode at EN they give back part of their channel charge, which lifted IREF by 19 to 23 mV and pulled pbias down by about 23 mV. Both legs then started about 30% high (266 fC a cycle against 202 fC at tt) and recovered with a time constant near 50 ns, set by the reference diode and the feeder against several pF of gate. Two gates that invert at the same moment now take up that charge: an NMOS of 135 um2 on IREF switched by enb and a PMOS of 105 um2 on pbias switched by a copy of EN. They draw no current, and with them the legs start within 1% of their final current at tt and ss_cold and within 2.5% at ff_hot. Caps from EN onto vbnc and vbpc gained little and were too small to draw, so they were left out.
+   When the legs leave triode at EN they give back part of their channel charge, which in the same probes lifted IREF by 19 to 23 mV and pulled pbias down by about 23 mV. Both legs then started about 30% high (266 fC a cycle against 202 fC at tt) and recovered with a time constant near 50 ns, set by the reference diode and the feeder against several pF of gate. Two gates that invert at the same moment now take up that charge: an NMOS of 135 um2 on IREF switched by enb and a PMOS of 105 um2 on pbias switched by a copy of EN. They draw no current, and with them the legs start within 1% of their final current at tt and ss_cold and within 2.5% at ff_hot. Caps from EN onto vbnc and vbpc gained little and were too small to draw, so they were left out.
 
 Buffer bias nodes starting at the rail
-   IBUF, casc_p and ab_p start at the upper rail when the buffer is enabled and are pulled down by only 10, 5 and 2.5 uA, so DUM still needed about 100 ns to come within 1 mV of OUT. A cmim cap from en_n onto each node (about 0.5, 0.4 and 0.3 pF) pulls it close to its bias as EN rises. Extracted, the function bench reads enable settling of 92, 126 and 50 ns at tt, ss_cold and ff_hot, against 176 ns at tt and no settled value at the other corners before. At ss_cold the rest is the bottom-source bias of the buffer, which its start-up aid brings up in about 60 ns. The phase steps of the function bench now begin at 200 ns instead of 250 ns. The disabled macro still draws 36.85 uA at tt (46.85 uA less the 10 uA of IREF), because the feeder and the cascode-bias branches of the mirror bank run with EN low.
+   IBUF, casc_p and ab_p start at the upper rail when the buffer is enabled and are pulled down by only 10, 5 and 2.5 uA, so DUM still needed about 100 ns to come within 1 mV of OUT. A cmim cap from en_n onto each node (about 0.5, 0.4 and 0.3 pF) pulls it close to its bias as EN rises. Extracted, the function bench read enable settling of 92, 126 and 50 ns at tt, ss_cold and ff_hot (`signoff sim` on commit 964f4bc), against 176 ns at tt and no settled value at the other corners before, and 94, 126 and 46 ns in the clean-clone sign-off of commit c10affa. At ss_cold the rest is the bottom-source bias of the buffer, which its start-up aid brings up in about 60 ns. The phase steps of the function bench now begin at 200 ns instead of 250 ns. The disabled macro still draws 36.85 uA at tt (46.85 uA less the 10 uA of IREF), because the feeder and the cascode-bias branches of the mirror bank run with EN low.
 
 Drawn core
 ----------
@@ -202,7 +202,7 @@ Fault planted in a drawn cell not caught
    The planted fault that ties the down-leg cascode gates to the up cascode bias patches netlist/chasp_mirror.sp. Once the mirror bank was simulated from its drawing, the fault check extracted the unchanged layout of the copy, mismatch_low did not move, and the sign-off failed on the fault check. The fault entry now redraws the copy's layout (`make layout`) after the patch. In a run of the fault check on a clone of this landing, the patched copy read mismatch_low of 3.18% at tt, 128.5% at ss_cold and 4.75% at ff_hot (extracted).
 
 Each drawn finger a transistor of its own
-   The extractor makes a transistor of every gate finger, so the extracted core held 366 transistors (buffer 174, mirror bank 184, pump 8), and with the PFD and drivers every time step evaluated 454 of them. A 32.5 ns transient of the charge deck at 400 ps of error took 48.6 s of CPU at tt. The buffer's input pairs, bottom and top sources, cascodes and output devices and the mirror bank's NMOS cascodes now have fewer and wider fingers at the same W and L (each input pair 4 fingers of 30 um in place of 12 of 10 um), which leaves 269 transistors in the core and 357 in all, and the same transient took 35.5 s. The drain of each NMOS cascode on src_n or DUM keeps its area, since two fingers share one inner drain as four did. The PMOS legs of the mirror bank keep four fingers of 18 um. With two fingers of 36 um the middle of each finger lay more than 20 um from an N-well tie (LU.a), and with three of 24 um the odd fingers left the legs' centroids 1.8 units off the centre of the array.
+   The extractor makes a transistor of every gate finger, so the extracted core held 366 transistors (buffer 174, mirror bank 184, pump 8), and with the PFD and drivers every time step evaluated 454 of them. A 32.5 ns transient of a copy of the charge deck at 400 ps of error, run with plain ngspice on the cells that the clean-clone sign-off of commit 45d7090 extracted, took 48.6 s of CPU at tt. The buffer's input pairs, bottom and top sources, cascodes and output devices and the mirror bank's NMOS cascodes now have fewer and wider fingers at the same W and L (each input pair 4 fingers of 30 um in place of 12 of 10 um), which leaves 269 transistors in the core and 357 in all, and the same transient on the new extraction took 35.5 s. The drain of each NMOS cascode on src_n or DUM keeps its area, since two fingers share one inner drain as four did. The PMOS legs of the mirror bank keep four fingers of 18 um. With two fingers of 36 um the middle of each finger lay more than 20 um from an N-well tie (LU.a), and with three of 24 um the odd fingers left the legs' centroids 1.8 units off the centre of the array.
 
 Attempts at missed rows
 -----------------------
@@ -235,6 +235,7 @@ charge_high and charge_low (at most 1.0)
    14. First driver PMOS 16 um, up dummy-on NMOS 9 um, edge-gate NMOS 1 um, its feedback PMOS 0.5 um and the input PMOS 2.5 um: 1.83 and 1.55 at tt (full bench), but at ss_cold the 1 um edge gates lost an edge at 400 ps and the bench could not measure. Not kept.
    15. As 14 with the edge-gate NMOS back at 2.235 um: 2.04 and 1.50 at tt, 3.14 and 3.09 at ss_cold (full bench). Not kept.
    16. Committed drivers with the buffer of the third build, extracted: 1.86 and 0.81 at tt.
+   17. Core with fewer and wider fingers and the enable fixes, not aimed at these rows, in the sign-off run of `make test` on a clean clone of commit c10affa: 1.87, 2.29 and 2.82 (high) and 0.83, 2.31 and 1.48 (low) at tt, ss_cold and ff_hot, extracted.
    Meeting these rows also conflicts with the offset row at ff_hot. There the zero-error charge is +0.92 fC at OUT 0.4 V and -0.69 fC at 0.7 V on the schematic (+0.88 and -0.22 fC at tt), so with a clean slope of Icp through zero that spread alone gives at least 8 ps of offset at ff_hot. The step near zero steepens the slope to about 0.13 fC/ps, which holds the present offset figures down. The spread of the zero-error charge over OUT has to shrink first. At ss_cold the up on-time at the switch gates grows by only 93 ps between errors of 200 and 400 ps, and the short copy read 32.5 and -30.0 fC at plus and minus 400 ps against about 40 fC; whether the PFD or the measured window causes this was not traced.
 
 power (at most 1.0 mW)
@@ -254,6 +255,7 @@ offset_mc (at most 6 ps)
    3. DUM decap of 4 pF, in the final sign-off run: 9.56 ps worst of 60.
    4. Second build: the nominal offset, extracted, is 4.48 ps at tt, 3.10 ps at ss_cold and 7.18 ps at ff_hot, so with the random timing of the PFD and drivers (sigma near 3.5 ps in the first build) the sampled row stays out of reach until the nominal offset and the random timing both come down. The sampled figure of this build is the one of the sign-off run.
    5. Buffer of the third build, in the sign-off run of `make test` on a clean clone: 12.86 ps worst of 60, 15 samples above 6 ps (12.56 ps with the second build's buffer).
+   6. Core with fewer and wider fingers, the enable fixes and the offset bench at the second REF edge with the PFD started reset, in the sign-off run of `make test` on a clean clone of commit c10affa: 13.01 ps worst of 60, 15 samples above 6 ps.
 
 offset (at most 6 ps at OUT 0.4, 0.55 and 0.7 V, every corner)
    1. First build: 3.22 ps at tt, 7.6 ps at ss_cold.
@@ -263,6 +265,7 @@ offset (at most 6 ps at OUT 0.4, 0.55 and 0.7 V, every corner)
    5. Up switch-off overlap held near 12 to 15 ps, up and down dummy windows shortened: 3.21, 5.16 and 3.01 ps at tt, 1.08, 3.28 and 2.47 ps at ss_cold, but 8.09, 11.76 and 13.95 ps at ff_hot. Not kept.
    6. Down dummy window sized to follow the up window over the corners: 6.73, 2.29 and 1.72 ps at tt, 1.51, 2.82 and 2.90 ps at ss_cold, 7.52, 3.03 and 4.92 ps at ff_hot. Kept. Extracted, the worst point is 4.48 ps at tt, 3.10 ps at ss_cold and 7.18 ps at ff_hot, where DUM sits about 3 mV above OUT in the measured cycle.
    7. Buffer of the third build (range_settle attempt 10), extracted: 0.04, 2.32 and 4.85 ps at tt, 3.18, 2.13 and 2.00 ps at ss_cold, 3.60, 5.74 and 9.50 ps at ff_hot, with the bench that measured the cycle of the fourth REF edge. The sign-off run of `make test` on a clean clone, with the committed bench, read 0.05, 2.32 and 4.77 ps at tt, 3.17, 2.14 and 2.03 ps at ss_cold and 3.61, 5.74 and 9.50 ps at ff_hot. DUM no longer hides the pump's spread over OUT at ff_hot.
+   8. Core with fewer and wider fingers and the enable fixes, not aimed at this row, in the sign-off run of `make test` on a clean clone of commit c10affa: 0.20, 2.40 and 4.72 ps at tt, 3.70, 2.44 and 2.17 ps at ss_cold and 3.90, 5.69 and 9.50 ps at ff_hot, extracted.
 
 CI run time (30 minutes on 8 cores, the aim of CI)
    1. Third build, in the sign-off run of `make test` on a clean clone of commit 45d7090: 46 minutes, about 16,500 CPU seconds of ngspice in the spec check. Each extracted finger was a transistor of its own, and the startup run at ff_hot started 26 minutes in, after the runs of the rows before it.
