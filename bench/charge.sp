@@ -48,7 +48,7 @@ set window_start = "$&window_start"
 
 foreach span 1 0
 
-  * pump's own dc current at 0.55 V, up then down, 60 ns after the held edge (within 0.03% of 150 ns)
+  * pump's own dc current at 0.55 V, up then down, 60 ns after the held edge (within 0.03% of 150 ns at tt)
   alterparam span = $span
   alterparam held = 1
   foreach hold 1 0

@@ -43,6 +43,7 @@ save vsense_up#branch vsense_down#branch dum out
 foreach span 1 0
   alterparam span = $span
   reset
+  * 300 ns after the ramp; from 1.3 to 1.5 us the legs moved by under 0.1% at every corner (third build)
   tran 100p 1.3u
   let dum_out = v(dum) - v(out)
   if $span = 1
