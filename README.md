@@ -1,6 +1,6 @@
 # CHASP
 
-CHASP is the phase-frequency detector and charge pump of the clock-recovery PLL in a 25G optical receiver, built from sg13_lv devices of IHP SG13G2. It compares the rising edges of a 500 MHz reference (REF) and the divided VCO clock (FB) and delivers 100 uA (RANGE = 1) or 25 uA (RANGE = 0) into a passive second-order loop filter. It runs from 1.08 to 1.32 V between -40 and 105 C, and its main figure is a static phase offset of at most 6 ps with up and down currents matched within 4%.
+CHASP is the phase-frequency detector and charge pump of the clock-recovery PLL in a 25G optical receiver, built from sg13_lv devices of IHP SG13G2. It compares the rising edges of a 500 MHz reference (REF) and the divided VCO clock (FB) and delivers 100 uA (RANGE = 1) or 25 uA (RANGE = 0) into a passive second-order loop filter. It runs from 1.08 to 1.32 V between -40 and 105 C, and its main figure is a static phase offset of at most 6 ps with up and down currents matched within 4%. The datasheet (doc/datasheet.rst) gives its pins, control logic, operating conditions, noise estimate and the figures of every row.
 
 ```
  REF ──►┌──────────┐ up_n ┌────────────┐ gp_out,gp_dum ┌─────────────────────────┐
