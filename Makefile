@@ -5,7 +5,7 @@ CONFIG = signoff/chasp.toml
 CORE = signoff/chasp_core.toml
 BENCHES = currents charge offset reset settle buffer power startup function
 
-.PHONY: all benches deps test unit layout margins signoff sizing widths crossings
+.PHONY: all benches deps test unit layout margins signoff sizing widths crossings flow ctrl-netlist ctrl-check plots lock
 
 all: benches
 
@@ -18,7 +18,7 @@ benches:
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-test: deps unit layout margins signoff
+test: deps unit layout margins ctrl-check signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -38,9 +38,38 @@ sizing:
 widths:
 	$(PYTHON) -m sizing.apply_widths runs/sizing/result.json
 
+# chasp_ctrl through the kit's stock OpenROAD flow into build/flow, with its routed slack and violations
+flow:
+	bash flow/run.sh
+
+# the routed chasp_ctrl, without its fill, as the subcircuit that chasp instantiates
+CTRL_PORTS = REF=ref_clk,EN=en,RANGE=range_sel,PFD_EN=pfd_en,BIAS_EN=bias_en,RANGE_OUT=range_out
+
+ctrl-netlist: flow
+	$(PYTHON) rtl/spice_netlist.py build/flow/chasp_ctrl.final.v netlist/chasp_ctrl.sp --top chasp_ctrl --ports $(CTRL_PORTS)
+
+# the committed subcircuit must be the one that the flow builds from the RTL today
+ctrl-check: flow
+	mkdir -p build/ctrl
+	$(PYTHON) rtl/spice_netlist.py build/flow/chasp_ctrl.final.v build/ctrl/chasp_ctrl.sp --top chasp_ctrl --ports $(CTRL_PORTS)
+	@cmp build/ctrl/chasp_ctrl.sp netlist/chasp_ctrl.sp || \
+		{ echo "netlist/chasp_ctrl.sp differs from the routed chasp_ctrl: run make ctrl-netlist" >&2; exit 1; }
+
+# the model in its loop, with parameters from the model bench at LOCK_CORNER: lock transients and a reference-spur estimate, into runs/model
+LOCK_CORNER ?= tt
+lock:
+	$(PYTHON) bench/lock.py --corner $(LOCK_CORNER) --out runs/model
+
 # each block's shortest bench once at the crossings of the operating ranges, outside CI
 crossings: layout
 	$(PYTHON) bench/crossings.py
+
+# pictures of the datasheet from the circuit's sign-off run folders at tt
+plots:
+	$(PYTHON) doc/plots.py --out doc \
+		--charge build/signoff/chasp/spec/charge/tt/run.log \
+		--currents build/signoff/chasp/spec/currents/tt/run.log \
+		--model-charge build/signoff/chasp/spec/model/tt/model_charge.log
 
 # the whole sign-off of the drawn core and of the circuit; each last line decides, and the open list follows
 signoff:

@@ -20,6 +20,8 @@ vfb_edges fb_raw fb_clock pwl(0 0 1n 0 1.03n {held*(1-hold_up)*vdd} 2n {held*(1-
 rfb_gate fb_raw fb 250 $ output resistance of the driving gate
 
 * the blocks of chasp, wired as in the top cell, with each output switch sensed on its own
+xref_tap ref_logic ref vdd 0 sg13g2_buf_1
+xfb_tap fb_spare fb vdd 0 sg13g2_buf_1
 xpfd ref fb en up_n dn_n vdd 0 chasp_pfd
 xdrv up_n dn_n gp_out gp_dum gn_out gn_dum vdd 0 chasp_drv
 xpump gp_out gp_dum gn_out gn_dum src_p src_n out_up out_dn dum vdd 0 chasp_pump

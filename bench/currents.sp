@@ -17,7 +17,8 @@ rref_gate ref_raw ref 250 $ output resistance of the driving gate
 vfb_edges fb_raw 0 pwl(0 0 1n 0 1.03n {(1-hold_up)*vdd} 2n {(1-hold_up)*vdd} 2.03n 0 3n 0 3.03n {(1-hold_up)*vdd})
 rfb_gate fb_raw fb 250 $ output resistance of the driving gate
 
-xdut ref fb iref range en out vdd 0 chasp
+* EN and RANGE stay fixed, so the blocks run without the logic, with EN on both enables
+xdut ref fb iref range en en ref_logic out vdd 0 chasp_analog
 
 * output staircase, 0.4 to 0.7 V in 50 mV steps of 50 ns after 60 ns at 0.4 V
 * While dum follows a step, the current that the buffer's input pairs pass reaches OUT. Steps of

@@ -231,8 +231,24 @@ def function_error_pct(blocks):
     return worst
 
 
+def enable_hold(rows):
+    """rows: one (EN rises, enable at the legs, end of the hold, first phase step, OUT at EN rising,
+    highest and lowest OUT over the hold), times in s and levels in V. Returns the hold from the
+    enable at the legs in ns and the largest excursion of OUT from its value at EN rising in mV."""
+    if len(rows) != 1:
+        raise MeasureError(f"expected one hold line, found {len(rows)}")
+    en, legs, hold_end, steps, start, highest, lowest = rows[0]
+    if not en < legs < hold_end:
+        raise MeasureError("EN, the enable at the legs and the end of the hold are out of order")
+    if steps <= hold_end:
+        raise MeasureError("the phase steps begin before the hold ends")
+    if not lowest <= start <= highest:
+        raise MeasureError("OUT at EN rising lies outside its own range over the hold")
+    return (hold_end - legs) * 1e9, max(highest - start, start - lowest) * 1e3
+
+
 def enable_settle_ns(text):
-    """Settling of the legs and of DUM after EN rises, read from the deck's cycle lines."""
+    """Settling of the legs and of DUM from the enable at the legs, read from the deck's cycle lines."""
     try:
         cases = settling.parse(text)
         if "enable" not in cases:
@@ -289,8 +305,11 @@ def figures(bench, text):
             worst = max(worst, settle_time(cycles, edge))
         return {"time_ns": worst * 1e9}
     if bench == "function":
+        hold_ns, excursion_mv = enable_hold(samples(text, "hold", 7))
         return {"charge_error_pct": function_error_pct(samples(text, "block", 3)),
-                "enable_settle_ns": enable_settle_ns(text)}
+                "enable_settle_ns": enable_settle_ns(text),
+                "hold_ns": hold_ns,
+                "out_excursion_mv": excursion_mv}
     if bench == "reset":
         return {"width_ps": overlap_ps(samples(text, "edges", 4))}
     raise MeasureError(f"unknown bench {bench!r}")

@@ -11,7 +11,8 @@ xrange range 0 bench_pin level=1 at=0 from=1
 xref ref 0 bench_clock delay=1n
 xfb fb 0 bench_clock delay=1n
 
-xdut ref fb iref range en out vdd 0 chasp
+* EN and RANGE stay fixed, so the blocks run without the logic, with EN on both enables
+xdut ref fb iref range en en ref_logic out vdd 0 chasp_analog
 vsense out out_held 0
 vout out_held 0 0.55
 

@@ -27,25 +27,35 @@ xref ref vdd 0 ramped_clock delay=1n
 xfb fb vdd 0 ramped_clock delay=1n
 
 * the blocks of chasp, wired as in the top cell, with the leg currents sensed between mirror and pump
-xpfd ref fb en up_n dn_n vdd 0 chasp_pfd
+* The logic ramps with the supply and EN, so it gets no reset and its flops start where the ramp leaves them.
+xref_tap ref_logic ref vdd 0 sg13g2_buf_1
+xfb_tap fb_spare fb vdd 0 sg13g2_buf_1
+xctrl ref_logic en range pfd_en bias_en range_out vdd 0 chasp_ctrl
+xpfd ref fb pfd_en up_n dn_n vdd 0 chasp_pfd
 xdrv up_n dn_n gp_out gp_dum gn_out gn_dum vdd 0 chasp_drv
 xpump gp_out gp_dum gn_out gn_dum src_p_pump src_n_pump out out dum vdd 0 chasp_pump
 vsense_up src_p src_p_pump 0
 vsense_down src_n_pump src_n 0
-xmirror iref range en src_p src_n dum ibuf vdd 0 chasp_mirror
-xbuf out dum dum ibuf en vdd 0 chasp_buf
+xmirror iref range_out bias_en src_p src_n dum ibuf vdd 0 chasp_mirror
+xbuf out dum dum ibuf bias_en vdd 0 chasp_buf
 
 * default reltol: the figure needs 2%, and the tighter setting doubles the run time
 .option method=gear
 .control
 set num_threads=1
-save vsense_up#branch vsense_down#branch dum out
+save vsense_up#branch vsense_down#branch dum out pfd_en bias_en range_out
 foreach span 1 0
   alterparam span = $span
   reset
   * 300 ns after the ramp; from 1.3 to 1.5 us the legs moved by under 0.1% at every corner (third build)
   tran 100p 1.3u
   let dum_out = v(dum) - v(out)
+  * the logic's outputs as the ramp ends
+  unlet pfd_at bias_at range_at
+  meas tran pfd_at find v(pfd_en) at=1u
+  meas tran bias_at find v(bias_en) at=1u
+  meas tran range_at find v(range_out) at=1u
+  echo logic $span $&pfd_at $&bias_at $&range_at
   if $span = 1
     echo case $span 1e-6 100e-6
   else

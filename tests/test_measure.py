@@ -216,9 +216,12 @@ def test_function_block_of_reversed_sign():
     assert measure.function_error_pct([(20, 100 * PS, -200 * FC)]) == pytest.approx(200.0)
 
 
-def enable_log(legs_high, dum_off, cycles=100):
+HOLD_LINE = "hold 6e-09 1e-08 2.02e-07 2.12e-07 0.55 0.5532 0.5481"
+
+
+def enable_log(legs_high, dum_off, cycles=100, hold=HOLD_LINE):
     """Enable case from 10 ns: both legs 5% high for legs_high cycles, DUM 3 mV off for dum_off cycles."""
-    lines = ["block 20 1e-10 2e-13", "block 20 -1e-10 -2e-13", "case enable 1e-08 0.0001"]
+    lines = ["block 20 1e-10 2e-13", "block 20 -1e-10 -2e-13", hold, "case enable 1e-08 0.0001"]
     for index in range(cycles):
         low = 10e-9 + 2e-9 * index
         charge = 100 * UA * 2e-9 * (1.05 if index < legs_high else 1.0)
@@ -244,6 +247,36 @@ def test_enable_settling_garbled_or_missing_fails():
         measure.enable_settle_ns(enable_log(20, 30).replace("case enable", "case startup"))
     with pytest.raises(MeasureError):
         measure.enable_settle_ns(enable_log(95, 0))
+
+
+def test_hold_and_out_excursion_known_answer():
+    result = measure.figures("function", enable_log(20, 30))
+    assert result["hold_ns"] == pytest.approx(192.0)
+    assert result["out_excursion_mv"] == pytest.approx(3.2)
+
+
+def test_out_excursion_takes_the_larger_side_either_way():
+    above = (6e-9, 10e-9, 202e-9, 212e-9, 0.55, 0.556, 0.549)
+    below = (6e-9, 10e-9, 202e-9, 212e-9, 0.55, 0.551, 0.546)
+    assert measure.enable_hold([above])[1] == pytest.approx(6.0)
+    assert measure.enable_hold([below])[1] == pytest.approx(4.0)
+
+
+def test_hold_out_of_order_or_missing_fails():
+    with pytest.raises(MeasureError):
+        measure.enable_hold([(6e-9, 10e-9, 215e-9, 212e-9, 0.55, 0.551, 0.549)])
+    with pytest.raises(MeasureError):
+        measure.enable_hold([(10e-9, 6e-9, 202e-9, 212e-9, 0.55, 0.551, 0.549)])
+    with pytest.raises(MeasureError):
+        measure.enable_hold([(6e-9, 10e-9, 202e-9, 212e-9, 0.56, 0.551, 0.549)])
+    with pytest.raises(MeasureError):
+        measure.enable_hold([])
+    with pytest.raises(MeasureError):
+        measure.figures("function", enable_log(20, 30, hold="hold 6e-09 1e-08 2.02e-07 0.55 0.5532 0.5481"))
+    with pytest.raises(MeasureError):
+        measure.figures("function", enable_log(20, 30, hold=HOLD_LINE.replace("0.5532", "nan")))
+    with pytest.raises(MeasureError):
+        measure.figures("function", enable_log(20, 30, hold=""))
 
 
 def test_overlap_known_answer():
