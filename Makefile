@@ -42,18 +42,19 @@ widths:
 flow:
 	bash flow/run.sh
 
-# the routed chasp_ctrl, without its fill, as the subcircuit that chasp instantiates
+# the flow's synthesised chasp_ctrl as the subcircuit that chasp instantiates
+CTRL_SYNTH = build/flow/results/ihp-sg13g2/chasp_ctrl/base/1_2_yosys.v
 CTRL_PORTS = REF=ref_clk,EN=en,RANGE=range_sel,PFD_EN=pfd_en,BIAS_EN=bias_en,RANGE_OUT=range_out
 
 ctrl-netlist: flow
-	$(PYTHON) rtl/spice_netlist.py build/flow/chasp_ctrl.final.v netlist/chasp_ctrl.sp --top chasp_ctrl --ports $(CTRL_PORTS)
+	$(PYTHON) rtl/spice_netlist.py $(CTRL_SYNTH) netlist/chasp_ctrl.sp --top chasp_ctrl --ports $(CTRL_PORTS)
 
-# the committed subcircuit must be the one that the flow builds from the RTL today
+# the committed subcircuit must be the one that the flow synthesises from the RTL today
 ctrl-check: flow
 	mkdir -p build/ctrl
-	$(PYTHON) rtl/spice_netlist.py build/flow/chasp_ctrl.final.v build/ctrl/chasp_ctrl.sp --top chasp_ctrl --ports $(CTRL_PORTS)
+	$(PYTHON) rtl/spice_netlist.py $(CTRL_SYNTH) build/ctrl/chasp_ctrl.sp --top chasp_ctrl --ports $(CTRL_PORTS)
 	@cmp build/ctrl/chasp_ctrl.sp netlist/chasp_ctrl.sp || \
-		{ echo "netlist/chasp_ctrl.sp differs from the routed chasp_ctrl: run make ctrl-netlist" >&2; exit 1; }
+		{ echo "netlist/chasp_ctrl.sp differs from the synthesised chasp_ctrl: run make ctrl-netlist" >&2; exit 1; }
 
 # the model in its loop, with parameters from the model bench at LOCK_CORNER: lock transients and a reference-spur estimate, into runs/model
 LOCK_CORNER ?= tt

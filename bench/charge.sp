@@ -9,7 +9,7 @@ iref vdd iref 10u
 xen en 0 bench_pin level=1 at=0 from=1
 xrange range 0 bench_pin level={span} at=0 from={span}
 
-* fb lags ref by the phase error, ten cycles to settle dum before the measured one
+* fb lags ref by the phase error, six cycles to settle dum before the measured one
 * With held = 1 the clocks stop and the held input gets two edges, so the pump runs at its dc
 * current. The first edge resets whatever the operating point left set, and the second sets the held side.
 vref_clock ref_clock 0 pulse(0 {(1-held)*vdd} 1n 30p 30p {1n-30p} 2n)
@@ -38,9 +38,9 @@ set num_threads=1
 save vsense#branch vsense_up#branch vsense_dn#branch gp_out gn_out vdd
 
 * measured cycle after the settling cycles
-* At 400 ps the tenth cycle lies within 0.16 fC (high range) and 0.04 fC (low range) of the
-* next five cycles at tt, extracted, where the row's band is 4 fC and 1 fC.
-let settling = 10
+* Six cycles read every point within 0.25 fC of ten at tt, extracted, and at most 13% of the row's
+* band at that point (0.13 fC at +100 ps, high range), at three quarters of the run time.
+let settling = 6
 let window_from = 2n*settling + 0.5n
 set window_from = "$&window_from"
 let window_to = 2n*settling + 2.5n

@@ -40,7 +40,9 @@ xlpf filter 0 chasp_lpf
 .control
 set num_threads=1
 save vsense#branch vsense_up#branch vsense_down#branch dum out vdd en bias_en pfd_en
-tran 5p 293n
+* A 20 ps step read 4.11% at tt, against 4.33% at 5 ps, at 65% of the run time. With the default
+* reltol the figure moved to 9.1%, so reltol stays at 1e-4.
+tran 20p 293n
 unlet lagging leading
 meas tran lagging integ vsense#branch from=212n to=252n
 meas tran leading integ vsense#branch from=252n to=292n

@@ -1,6 +1,6 @@
 chasp start-up from a supply ramp, both ranges
 .include bench/stimulus.inc
-.param span=1 ramp=1u
+.param span=1 ramp=1u start=500n
 
 * supply ramp, reference current, output held on a ramp with the supply to 0.55 V
 * The reference is a 10 uA source that needs about 100 mV to stay in saturation, as the output of a
@@ -23,8 +23,9 @@ rgate scaled OUT 250 $ output resistance of the driving gate
 
 xen en vdd 0 ramped_pin level=1
 xrange range vdd 0 ramped_pin level={span}
-xref ref vdd 0 ramped_clock delay=1n
-xfb fb vdd 0 ramped_clock delay=1n
+* REF and FB start halfway up the ramp, as gates on the same supply would, with 0.6 V at 1.2 V
+xref ref vdd 0 ramped_clock delay={start + 1n}
+xfb fb vdd 0 ramped_clock delay={start + 1n}
 
 * the blocks of chasp, wired as in the top cell, with the leg currents sensed between mirror and pump
 * The logic ramps with the supply and EN, so it gets no reset and its flops start where the ramp leaves them.
@@ -47,8 +48,8 @@ save vsense_up#branch vsense_down#branch dum out pfd_en bias_en range_out
 foreach span 1 0
   alterparam span = $span
   reset
-  * 300 ns after the ramp; from 1.3 to 1.5 us the legs moved by under 0.1% at every corner (third build)
-  tran 100p 1.3u
+  * 150 ns after the ramp, four times the slowest settling that the bench has read
+  tran 100p 1.15u
   let dum_out = v(dum) - v(out)
   * the logic's outputs as the ramp ends
   unlet pfd_at bias_at range_at
@@ -63,7 +64,7 @@ foreach span 1 0
   end
   * charge of each REF cycle, window centred on its edge, from 40 ns before the ramp ends
   let cycle = 480
-  while cycle < 650
+  while cycle < 575
     let from = 2n*cycle
     let to = from + 2n
     unlet q_up q_down offset

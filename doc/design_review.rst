@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work began, with concrete cases worked through it by hand (R1 to R13). A second reading of the plan added case S1, the first simulations of the whole circuit revised two budgets (V1, V2), and a review of the first build at tt traced its missed rows to causes D1 to D9. The second build and its drawn core revised three more budgets (V3 to V5), and the third build two (V6, V7). Every finding below was accepted, and none eases a limit of the specification. The last column names the row, test or run that covers each finding, and says plainly where that part is not built yet.
+The plan was reviewed against the specification before design work began, with concrete cases worked through it by hand (R1 to R13). A second reading of the plan added case S1, the first simulations of the whole circuit revised two budgets (V1, V2), and a review of the first build at tt traced its missed rows to causes D1 to D9. The second build and its drawn core revised three more budgets (V3 to V5), and the third build two (V6, V7). The control logic and its place in the top cell were reviewed the same way once chasp_ctrl was written (L1 to L7). Every finding below was accepted, and none eases a limit of the specification. The last column names the row, test or run that covers each finding, and says plainly where that part is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +41,7 @@ The plan was reviewed against the specification before design work began, with c
      - Charge shared between the source nodes and a 1 pF C2 lost 13 to 21% of each pulse at ss_cold.
      - high
      - Source nodes at most 120 fF and C2 of the reference filter raised to 3 pF (C1 30 pF, R 3 kohm), so the loss is near 4%. The model carries the loss.
-     - function rows; model_charge once the model exists (not built yet)
+     - function rows, and model_charge, whose model carries the source-node capacitance as a parameter
    * - R7
      - With the pump held, the idle down legs pull 100 uA from DUM against a class-A output that sources 30 to 40 uA, so DUM falls to the rail within 20 ns.
      - high
@@ -51,12 +51,12 @@ The plan was reviewed against the specification before design work began, with c
      - chasp_ctrl applies RANGE at REF edges, and benches without REF edges would never apply it.
      - medium
      - REF runs in every bench, RANGE changes at a falling REF edge, and the whole-circuit benches hold the synthesised chasp_ctrl once it exists.
-     - settle and function benches; the logic bench once chasp_ctrl exists (not built yet)
+     - the settle, function, startup and power benches, which hold the synthesised chasp_ctrl as standard cells at transistor level, and the logic bench
    * - R9
      - A 16-cycle enable hold (32 ns) is shorter than the mirror gates' settling from the rail (time constant near 22 ns), so the first pumped cycles lose about 10%.
      - medium
      - A hold in chasp_ctrl of at least 96 cycles, sized again from the enable settling that the function bench prints at every corner (slowest at ss_cold) with 25% margin. The function bench starts its errors at 200 ns, after the hold.
-     - function rows; the hold itself with chasp_ctrl (not built yet)
+     - function rows, and hold_ns, printed by the function bench (191.6 ns at tt); the logic bench checks the hold cycle by cycle
    * - R10
      - The matching area assumed gm/Id of 10, but at 100 mV of overdrive it is 13 to 15, so 50 um2 legs give 3.6 to 3.8% at 3 sigma.
      - medium
@@ -71,7 +71,7 @@ The plan was reviewed against the specification before design work began, with c
      - Two extra delay stages add about 30 ps to a 60 ps overlap and stay under 150 ps, so the planted reset fault would pass.
      - medium
      - The planted fault loads the reset delay chain with four times its capacitance, which exceeds 150 ps at every corner and moves the model's reset width.
-     - the planted reset-delay fault of the sign-off, which reset_width catches; its effect on the model's reset width waits for the model (not built yet)
+     - the planted reset-delay fault of the sign-off, which reset_width catches. On a patched copy at tt the model bench's reset width moved from 97.8 to 181.8 ps
    * - R13
      - Inertia 0.9 with cognitive and social weights of 2.0 lies outside the stable region of the update, so particles pile up on the walls and the grid test passes by luck.
      - minor
@@ -151,7 +151,7 @@ The plan was reviewed against the specification before design work began, with c
      - The planned 64-cycle enable hold (128 ns) is shorter than the enable settling at ss_cold (legs 65 to 112 ns, DUM 150 ns).
      - medium
      - The function bench prints the enable settling (legs within 2% and DUM within 1 mV of OUT) at every corner, and the hold of chasp_ctrl is set from its slow-corner value with 25% margin, at least 96 cycles.
-     - enable_settle_ns, printed by the function bench at every corner (94, 126 and 46 ns at tt, ss_cold and ff_hot, extracted, in the clean-clone sign-off of commit c10affa); the hold itself waits for chasp_ctrl (not built yet)
+     - enable_settle_ns, printed by the function bench at every corner (94, 126 and 46 ns at tt, ss_cold and ff_hot, extracted, in the clean-clone sign-off of commit c10affa), and the 96-cycle hold of chasp_ctrl, which the logic bench checks
    * - D8
      - The up path drops about 86 mV at ss_cold, and the worst crossing (ss, 1.08 V, 105 C) was never run.
      - medium
@@ -162,3 +162,38 @@ The plan was reviewed against the specification before design work began, with c
      - medium
      - The deck brackets the zero of the net charge and narrows the bracket by guarded secant steps to 1 ps, and the figure is its middle, within 0.5 ps of the crossing.
      - offset and offset_mc, and the offset measurement's tests
+   * - L1
+     - The logic clocks twelve flops from REF, about 36 fF of clock pins in the kit's Liberty. Behind the 250 ohm source that delays REF against FB by about 9 ps, all of it static phase offset.
+     - high
+     - REF reaches the logic through a kit buffer (sg13g2_buf_1), and FB drives an equal buffer with no load, so both PFD inputs see the same load.
+     - offset and offset_mc, whose bench runs chasp_analog with both buffers; the charge bench holds them too
+   * - L2
+     - A RANGE edge just after a rising REF edge waits a cycle for the first flop and half a cycle more for the stage that applies it, so it reaches the legs about 3 ns after the pin, and range_settle counts from the pin.
+     - medium
+     - The second flop samples on the falling REF edge and applies the range there, so no third flop adds a cycle. The first flop then has about 0.6 ns to resolve, which a rarely toggled pin can afford.
+     - range_settle at every corner, whose bench puts each pin edge 300 ps after a rising REF edge and prints range_latency_ns
+   * - L3
+     - With EN high at the start of a transient, ngspice's operating point leaves the flops in no defined state, so a bench could hold the PFD in reset for its whole run or release it at once.
+     - high
+     - Benches with EN and RANGE fixed run chasp_analog, the blocks without the logic. The function bench raises EN at 10 ns, and the settle and power benches give the logic an EN of its own that rises at 2 ns while the blocks take EN from the start. The startup bench ramps the logic with the supply.
+     - hold_ns of the function bench at every corner, range_settle, power
+   * - L4
+     - With EN held high while the supply ramps, the flops power up in any state, so the hold may be shorter than 96 cycles.
+     - medium
+     - No change to the logic. EN must be low while the supply ramps for the hold to apply, which the datasheet states. The startup row holds DUM and the legs from a ramp with EN high, whatever state the flops take.
+     - startup at every corner
+   * - L5
+     - While the PFD is held, enabling the buffer moves OUT by 26 to 64 mV against an aim of 10 mV. The PMOS input pair's well, tied to its common source, rises from about OUT to OUT + 0.45 V as the pair turns on, and the gates on INP couple that step, and DUM's swing while the buffer starts, into the filter.
+     - medium
+     - None yet. A longer hold does not help, since the kick comes from the buffer itself.
+     - out_excursion_mv, printed by the function bench at every corner; listed in signoff/pending
+   * - L6
+     - The logic and its clock taps draw 0.16 mW at tt once the hold is over, and 0.22 mW while counting it, on top of the 1.37 mW of the blocks.
+     - low
+     - None. The power bench measures the logic while it counts, which bounds its share from above, and the power row was open already.
+     - power
+   * - L7
+     - With EN low and REF and FB running, the PFD's input stages and the logic's clock still switch, and the macro draws about 300 uA at tt.
+     - low
+     - None. The datasheet gives the disabled current with the clocks stopped (36.85 uA) and running.
+     - the datasheet's power-down figures

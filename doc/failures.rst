@@ -192,6 +192,18 @@ Leg channel charge on the bias arrays
 Buffer bias nodes starting at the rail
    IBUF, casc_p and ab_p start at the upper rail when the buffer is enabled and are pulled down by only 10, 5 and 2.5 uA, so DUM still needed about 100 ns to come within 1 mV of OUT. A cmim cap from en_n onto each node (about 0.5, 0.4 and 0.3 pF) pulls it close to its bias as EN rises. Extracted, the function bench read enable settling of 92, 126 and 50 ns at tt, ss_cold and ff_hot (`signoff sim` on commit 964f4bc), against 176 ns at tt and no settled value at the other corners before, and 94, 126 and 46 ns in the clean-clone sign-off of commit c10affa. At ss_cold the rest is the bottom-source bias of the buffer, which its start-up aid brings up in about 60 ns. The phase steps of the function bench now begin at 200 ns instead of 250 ns. The disabled macro still draws 36.85 uA at tt (46.85 uA less the 10 uA of IREF), because the feeder and the cascode-bias branches of the mirror bank run with EN low.
 
+Control logic at transistor level
+---------------------------------
+
+Benches without a defined logic state
+   Once chasp held chasp_ctrl, the reset, currents, offset and ontime benches, which start with EN high, found no pulse at all: the operating point leaves the flops of an enabled logic in no defined state, and the hold kept the PFD in reset for the whole run. These benches run chasp_analog, the blocks without the logic, and the benches that hold the logic raise its EN from 0.
+
+REF loaded by the logic's clock pins
+   Twelve flop clock pins on REF, about 36 fF in the kit's Liberty, would have delayed REF against FB by about 9 ps behind the 250 ohm source (an estimate from the Liberty, not simulated). REF reaches the logic through a kit buffer, and FB drives an equal buffer with no load.
+
+OUT kicked while the buffer starts
+   The function bench's new figure of OUT over the enable hold read 55.7 mV at tt, 64.1 mV at ss_cold and 26.0 mV at ff_hot (`signoff sim` with the synthesised logic, extracted core), against an aim of 10 mV. A probe of the tt run (plain ngspice on a copy of its deck, 20 ps step) showed no current into OUT until the legs and the buffer were enabled, then up to 14 uA in both directions over 50 ns and a pulse of 73 uA near 60 ns. In those 50 ns the PMOS input pair's common source, which carries its well, rose from 0.53 to 1.0 V, the NMOS pair's fell from 0.60 to 0.2 V, and DUM sagged 80 mV below OUT until the buffer's bottom-source bias came up and DUM jumped back. The gates on INP couple these steps into the filter. Before the logic was added the same enable moved OUT by about +51 and -36 mV, so a longer hold cannot help. No fix has been tried yet, and the figure stands in signoff/pending.
+
 Drawn core
 ----------
 

@@ -63,27 +63,34 @@ The drawn core signs off on its own (signoff/chasp_core.toml, SIGNOFF PASS): zer
 
 ## Use
 
-A fresh clone needs ngspice (45 was used), the IHP SG13G2 kit under `PDK_ROOT`, KLayout, Magic and Netgen, Python 3, and `signoff`, the sign-off command that the project needs and does not contain. `make test` installs the Python packages of requirements.txt before it runs. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+A fresh clone needs ngspice (45 was used), the IHP SG13G2 kit under `PDK_ROOT`, KLayout, Magic, Netgen, Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts under `FLOW_HOME` (default /opt/orfs/flow), Python 3, and `signoff`, the sign-off command that the project needs and does not contain. `make test` installs the Python packages of requirements.txt before it runs. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 | Command | What it does |
 |---|---|
 | `make` | Runs every bench of the whole circuit at tt and prints its figures |
-| `make test` | What CI runs: the Python packages, the unit tests, the drawn core and its rule margins, then `signoff run` whole on signoff/chasp_core.toml and signoff/chasp.toml, then the open list |
+| `make test` | What CI runs: the Python packages, the unit tests, the drawn core and its rule margins, a check that netlist/chasp_ctrl.sp is what the flow synthesises from the RTL, then `signoff run` whole on signoff/chasp_core.toml and signoff/chasp.toml, then the open list |
 | `make layout` | Draws chasp_pump, chasp_mirror and chasp_buf into build/layout |
 | `make margins` | Prints the smallest LU.b and wide-metal spacing margins of the drawn core |
 | `make sizing` | The full particle-swarm search of the PFD and drivers, recorded in runs/sizing |
 | `make widths` | Types the recorded widths into netlist/chasp_pfd.sp and netlist/chasp_drv.sp |
 | `make crossings` | Runs the benches once at the crossings of the operating ranges, recorded in runs/crossings |
+| `make flow` | Runs chasp_ctrl through the kit's stock OpenROAD flow into build/flow and prints its routed slack and violations |
+| `make ctrl-netlist` | Writes the flow's synthesised chasp_ctrl as the standard-cell subcircuit netlist/chasp_ctrl.sp |
+| `make lock` | Lock transients and the reference-spur estimate of the real-number model, recorded in runs/model |
+| `make plots` | The datasheet's plots, from the sign-off run in build/signoff |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| netlist/ | One hand-written subcircuit a block, and the top cell |
-| bench/ | The ngspice benches and bench/measure.py, which turns their samples into figures |
+| netlist/ | One hand-written subcircuit a block, the top cell, and the generated standard-cell netlist of chasp_ctrl |
+| rtl/ | chasp_ctrl in SystemVerilog, and the script that writes its synthesised netlist as a SPICE subcircuit |
+| model/ | The real-number SystemVerilog model of CHASP, with a behavioural VCO and divider for the long records |
+| flow/ | The configuration, constraints and script that take chasp_ctrl through the kit's stock OpenROAD flow |
+| bench/ | The ngspice benches, bench/measure.py, which turns their samples into figures, the model bench, and the logic bench (bench/logic) |
 | sizing/ | The particle swarm and its PFD and driver evaluation |
 | signoff/ | The sign-off configurations of the whole circuit and of the drawn core, the copies of the locked limits, and the open list |
 | tests/ | Unit tests, planted faults and test inputs |
 | layout/ | The layout script of the drawn core, its rule-margin script and its pictures |
-| runs/ | Recorded runs: the sizing search, the split of the first build's sampled offset, and the crossings once recorded |
-| doc/ | Design review, design failures, pictures of the drawn cells |
+| runs/ | Recorded runs: the sizing search, the split of the first build's sampled offset, the crossings, and the model's lock records |
+| doc/ | Datasheet and its plot script, design review, design failures, pictures of the drawn cells |
