@@ -5,7 +5,7 @@ CONFIG = signoff/chasp.toml
 CORE = signoff/chasp_core.toml
 BENCHES = currents charge offset reset settle buffer power startup function
 
-.PHONY: all benches deps test unit layout margins signoff sizing widths crossings flow ctrl-netlist ctrl-check plots lock
+.PHONY: all benches deps test unit layout margins signoff sizing widths crossings flow ctrl-netlist ctrl-build plots lock
 
 all: benches
 
@@ -18,7 +18,7 @@ benches:
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-test: deps unit layout margins ctrl-check signoff
+test: deps unit layout margins ctrl-build signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -49,12 +49,10 @@ CTRL_PORTS = REF=ref_clk,EN=en,RANGE=range_sel,PFD_EN=pfd_en,BIAS_EN=bias_en,RAN
 ctrl-netlist: flow
 	$(PYTHON) rtl/spice_netlist.py $(CTRL_SYNTH) netlist/chasp_ctrl.sp --top chasp_ctrl --ports $(CTRL_PORTS)
 
-# the committed subcircuit must be the one that the flow synthesises from the RTL today
-ctrl-check: flow
+# the subcircuit built from the RTL today, which the sign-off compares with the committed one
+ctrl-build: flow
 	mkdir -p build/ctrl
 	$(PYTHON) rtl/spice_netlist.py $(CTRL_SYNTH) build/ctrl/chasp_ctrl.sp --top chasp_ctrl --ports $(CTRL_PORTS)
-	@cmp build/ctrl/chasp_ctrl.sp netlist/chasp_ctrl.sp || \
-		{ echo "netlist/chasp_ctrl.sp differs from the synthesised chasp_ctrl: run make ctrl-netlist" >&2; exit 1; }
 
 # the model in its loop, with parameters from the model bench at LOCK_CORNER: lock transients and a reference-spur estimate, into runs/model
 LOCK_CORNER ?= tt

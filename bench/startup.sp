@@ -1,6 +1,6 @@
 chasp start-up from a supply ramp, both ranges
 .include bench/stimulus.inc
-.param span=1 ramp=1u start=500n
+.param span=1 ramp=1u
 
 * supply ramp, reference current, output held on a ramp with the supply to 0.55 V
 * The reference is a 10 uA source that needs about 100 mV to stay in saturation, as the output of a
@@ -23,9 +23,8 @@ rgate scaled OUT 250 $ output resistance of the driving gate
 
 xen en vdd 0 ramped_pin level=1
 xrange range vdd 0 ramped_pin level={span}
-* REF and FB start halfway up the ramp, as gates on the same supply would, with 0.6 V at 1.2 V
-xref ref vdd 0 ramped_clock delay={start + 1n}
-xfb fb vdd 0 ramped_clock delay={start + 1n}
+xref ref vdd 0 ramped_clock delay=1n
+xfb fb vdd 0 ramped_clock delay=1n
 
 * the blocks of chasp, wired as in the top cell, with the leg currents sensed between mirror and pump
 * The logic ramps with the supply and EN, so it gets no reset and its flops start where the ramp leaves them.
@@ -48,8 +47,9 @@ save vsense_up#branch vsense_down#branch dum out pfd_en bias_en range_out
 foreach span 1 0
   alterparam span = $span
   reset
-  * 150 ns after the ramp, four times the slowest settling that the bench has read
-  tran 100p 1.15u
+  * 150 ns after the ramp, twice the slowest settling read there (72 ns at ss_cold, with the logic)
+  * a 200 ps step read the same figure as 100 ps at tt, at 85% of the run time
+  tran 200p 1.15u
   let dum_out = v(dum) - v(out)
   * the logic's outputs as the ramp ends
   unlet pfd_at bias_at range_at

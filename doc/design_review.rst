@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work began, with concrete cases worked through it by hand (R1 to R13). A second reading of the plan added case S1, the first simulations of the whole circuit revised two budgets (V1, V2), and a review of the first build at tt traced its missed rows to causes D1 to D9. The second build and its drawn core revised three more budgets (V3 to V5), and the third build two (V6, V7). The control logic and its place in the top cell were reviewed the same way once chasp_ctrl was written (L1 to L7). Every finding below was accepted, and none eases a limit of the specification. The last column names the row, test or run that covers each finding, and says plainly where that part is not built yet.
+The plan was reviewed against the specification before design work began, with concrete cases worked through it by hand (R1 to R13). A second reading of the plan added case S1, the first simulations of the whole circuit revised two budgets (V1, V2), and a review of the first build at tt traced its missed rows to causes D1 to D9. The second build and its drawn core revised three more budgets (V3 to V5), the third build two (V6, V7) and the control logic one (V8). The control logic and its place in the top cell were reviewed the same way once chasp_ctrl was written (L1 to L7). Every finding below was accepted, and none eases a limit of the specification. The last column names the row, test or run that covers each finding, and says plainly where that part is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -116,6 +116,11 @@ The plan was reviewed against the specification before design work began, with c
      - The plan's CPU time of CI (140 CPU minutes in the first build) does not hold once the pump, mirror bank and buffer are extracted. The extracted cells hold close to 400 transistors against 137 in their schematics, because each drawn finger is a device of its own, so each time step costs about twice as much, and the sign-off of the second build had used about 380 CPU minutes of ngspice when its charge runs were stopped at the 30-minute limit of a run, about half of their points done.
      - high
      - The buffer of V6 cuts the settling that the charge, currents and offset benches wait for (ten cycles instead of twenty a phase error, a shorter first step), and the offset search closes its 1 ps bracket in four runs of three cycles. On a clean clone of the third build the whole of `make test` took 46 minutes on 8 cores, with about 16,500 CPU seconds (275 CPU minutes) of ngspice in the spec check. The buffer and mirror bank were then drawn with fewer and wider fingers at the same W and L (357 extracted transistors in all instead of 454, each time step about 27% cheaper), the held runs of the currents and charge benches cap their step at 1 ns, the offset and reset benches measure the second REF edge, and the startup bench ends 300 ns after the ramp. On a clean clone of commit c10affa `make test` took 24 minutes (1,445 s) on 8 cores, of which the spec check took 1,342 s.
+     - the CI run time of each landing
+   * - V8
+     - The control logic at transistor level doubles the devices of the whole-circuit benches, and its 96-cycle hold comes before any pump pulse. Run at tt with `signoff sim` on the drawn core, the function, settle and startup benches took 16, 26 and 22 minutes, against 6, 5 and 9 without the logic, and the power bench 11 minutes against 1. With the model bench's own transistor runs, CI could no longer finish in 30 minutes.
+     - high
+     - The settle and power benches give the logic an EN of its own, which rises at 2 ns, while the blocks take EN and RANGE as the logic's outputs stand once the hold is over. The settle bench keeps RANGE through the logic. The function bench, which must run the hold, steps 20 ps. The charge bench settles six cycles at each error instead of ten, the startup bench ends 150 ns after the ramp, and chasp holds the flow's synthesised netlist (35 cells) rather than the routed one (45 cells).
      - the CI run time of each landing
    * - D1
      - The range switches put about 0.55 pF on src_p and src_n, against 120 fF. Each node takes its capacitance times V(OUT) - V(DUM) per pulse, so the pump's gain read 9% high, the function figure 19.5% at tt and 32.7% at ss_cold, and each mV of buffer offset cost 3.5 to 5.5 ps, which gave 9.6 ps of sampled offset.

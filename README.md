@@ -68,7 +68,7 @@ A fresh clone needs ngspice (45 was used), the IHP SG13G2 kit under `PDK_ROOT`, 
 | Command | What it does |
 |---|---|
 | `make` | Runs every bench of the whole circuit at tt and prints its figures |
-| `make test` | What CI runs: the Python packages, the unit tests, the drawn core and its rule margins, a check that netlist/chasp_ctrl.sp is what the flow synthesises from the RTL, then `signoff run` whole on signoff/chasp_core.toml and signoff/chasp.toml, then the open list |
+| `make test` | What CI runs: the Python packages, the unit tests, the drawn core and its rule margins, chasp_ctrl through the flow and its netlist written again into build/ctrl for the sign-off to compare with the committed one, then `signoff run` whole on signoff/chasp_core.toml and signoff/chasp.toml, then the open list |
 | `make layout` | Draws chasp_pump, chasp_mirror and chasp_buf into build/layout |
 | `make margins` | Prints the smallest LU.b and wide-metal spacing margins of the drawn core |
 | `make sizing` | The full particle-swarm search of the PFD and drivers, recorded in runs/sizing |
