@@ -99,15 +99,15 @@ The high range serves fast acquisition and the low range the low-jitter loop ban
      - 25.36 uA
      - 25.27 uA
 
-The currents come from run E (see Runs) at tt, with the pump, the mirror bank and the buffer extracted. Icp is the mean of the up and down currents that the charge bench measures in the same deck.
+The currents come from run A (see Runs) at tt, with the pump, the mirror bank and the buffer extracted. Icp is the mean of the up and down currents that the charge bench measures in the same deck.
 
 .. figure:: plot_currents.png
 
-   Up and down current against OUT in both ranges (run E, tt, extracted core).
+   Up and down current against OUT in both ranges (run A, tt, extracted core).
 
 .. figure:: plot_charge.png
 
-   Charge per cycle against phase error in both ranges, and its departure from Q(0) + Icp dt against the bound of the charge rows (run E, tt, extracted core).
+   Charge per cycle against phase error in both ranges, and its departure from Q(0) + Icp dt against the bound of the charge rows (run A, tt, extracted core; the model from the model bench of the same run).
 
 Control logic
 -------------
@@ -127,9 +127,9 @@ chasp_ctrl is synthesised from rtl/chasp_ctrl.sv into the kit's standard cells, 
    * - RANGE_OUT
      - The range at the range switches. RANGE is sampled at a rising REF edge and applied at the following falling edge.
 
-EN low clears every flop of chasp_ctrl asynchronously, so BIAS_EN, PFD_EN and RANGE_OUT fall at once without a REF edge. The PFD is then held in reset, the legs are cut from the pump and the buffer is off, while RANGE_OUT rests at the low range.
+EN low clears every flop of chasp_ctrl asynchronously, so BIAS_EN, PFD_EN and RANGE_OUT fall at once without a REF edge. The PFD is then held in reset, the legs are cut from the pump and the buffer is off, while RANGE_OUT rests at the low range. EN must be low while the supply ramps for the hold to apply. With EN high during the ramp the flops power up in any state, and the hold may be shorter, although the startup row holds DUM and the legs from such a ramp.
 
-The enable hold keeps the PFD in reset while the legs and DUM settle after BIAS_EN. Pulses pumped before then lose charge (about 10% in the first cycles after a 32 ns hold), and DUM away from OUT shares charge through the source nodes. In run A, where EN drove the blocks directly, the legs came within 2% of their final current and DUM within 1 mV of OUT in 94, 126 and 46 ns at tt, ss_cold and ff_hot. The hold covers the slow-corner figure with 25% margin (158 ns) and is set at 96 cycles (192 ns).
+The enable hold keeps the PFD in reset while the legs and DUM settle after BIAS_EN. Pulses pumped before then lose charge (about 10% in the first cycles after a 32 ns hold), and DUM away from OUT shares charge through the source nodes. In run A the legs came within 2% of their final current and DUM within 1 mV of OUT 98, 128 and 68 ns after BIAS_EN at tt, ss_cold and ff_hot. The hold of 96 cycles (192 ns) covers the slow-corner figure with 50% margin. It was set from the figure of an earlier build (126 ns at ss_cold, times 1.25 is 158 ns).
 
 RANGE_OUT changes half a REF cycle away from the pump pulses, which start at rising REF edges. That leaves about 0.6 ns for a metastable first stage to resolve. A RANGE change reaches the range switches 0.5 to 1.5 REF cycles after it, and the current then settles within 2% in the time of the range_settle row. Since both stages are clocked by REF, a RANGE change made while REF is stopped waits for the first falling REF edge after REF restarts.
 
@@ -145,13 +145,15 @@ Enable timing and power-down current
    * - EN rises to BIAS_EN
      - 2 to 4 ns
    * - BIAS_EN to legs within 2% and DUM within 1 mV of OUT
-     - 94 ns (tt), 126 ns (ss_cold), 46 ns (ff_hot), run A (from EN)
+     - 98 ns (tt), 128 ns (ss_cold), 68 ns (ff_hot), run A
    * - EN rises to PFD_EN
-     - 194 to 196 ns
+     - 194 to 196 ns (hold_ns of run A: 191.6 ns from BIAS_EN)
+   * - OUT excursion from EN to the end of the hold
+     - 55.7 mV (tt), 64.1 mV (ss_cold), 26.0 mV (ff_hot), run A, against an aim of 10 mV
    * - EN falls to PFD reset, legs and buffer off
      - no REF edge needed
    * - RANGE change to RANGE_OUT
-     - 1 to 3 ns
+     - 1 to 3.5 ns (3.2, 3.5 and 3.1 ns at tt, ss_cold and ff_hot for a change 300 ps after a rising REF edge, run A)
 
 The disabled macro draws current from VDD because the feeder and the cascode-bias branches of the mirror bank keep running with EN low. This lets the legs recover in under 130 ns instead of the 300 to 355 ns that a 10 uA reference needs to recharge the bias lines.
 
@@ -166,7 +168,7 @@ The disabled macro draws current from VDD because the feeder and the cascode-bia
    * - REF and FB running at 500 MHz, high range
      - 298.3 uA
 
-These figures come from run G, a short ngspice deck of the top cell with chasp_ctrl as standard cells and the extracted core, averaged from 100 to 120 ns. The first figure equals the 36.85 uA that an earlier run of the circuit without the logic gave (Design failures, section Enable settling, third build). REF and FB edges still switch the input stages of the PFD and the clock buffers of the logic while EN is low, so REF and FB must be stopped for the lowest current.
+These figures come from run D, a short ngspice deck of the top cell with chasp_ctrl as standard cells and the extracted core, averaged from 100 to 120 ns. The first figure equals the 36.85 uA that an earlier run of the circuit without the logic gave (Design failures, section Enable settling, third build). REF and FB edges still switch the input stages of the PFD and the clock buffers of the logic while EN is low, so REF and FB must be stopped for the lowest current.
 
 Specification rows
 ------------------
@@ -187,7 +189,7 @@ Every row of the specification is listed below with its limit, its figures at th
      - State
    * - mismatch_high
      - at most 4%
-     - 1.08%
+     - 1.07%
      - 0.64%
      - 1.29%
      -
@@ -195,9 +197,9 @@ Every row of the specification is listed below with its limit, its figures at th
      - met
    * - mismatch_low
      - at most 4%
-     - 0.86%
+     - 0.88%
      - 0.56%
-     - 1.11%
+     - 1.12%
      -
      - extracted, run A
      - met
@@ -206,7 +208,7 @@ Every row of the specification is listed below with its limit, its figures at th
      -
      -
      -
-     - 2.21% (worst of 20)
+     - 1.72% (worst of 20 samples)
      - extracted, run A
      - met
    * - mismatch_low_mc
@@ -214,30 +216,30 @@ Every row of the specification is listed below with its limit, its figures at th
      -
      -
      -
-     - 2.24% (worst of 20)
+     - 1.71% (worst of 20 samples)
      - extracted, run A
      - met
    * - mismatch_high_stretch
      - at most 2%
-     - 1.08%
+     - 1.07%
      - 0.64%
      - 1.29%
      -
      - extracted, run A
-     - stretch, met
+     - met (stretch)
    * - mismatch_low_stretch
      - at most 2%
-     - 0.86%
+     - 0.88%
      - 0.56%
-     - 1.11%
+     - 1.12%
      -
      - extracted, run A
-     - stretch, met
+     - met (stretch)
    * - range_high
      - at most 10%
      - 1.51%
-     - 1.49%
-     - 5.35%
+     - 1.48%
+     - 5.36%
      -
      - extracted, run A
      - met
@@ -251,25 +253,25 @@ Every row of the specification is listed below with its limit, its figures at th
      - met
    * - charge_high
      - at most 1.0
-     - 1.87
-     - 2.29
-     - 2.82
+     - 1.95
+     - 2.30
+     - 2.81
      -
      - extracted, run A
      - open
    * - charge_low
      - at most 1.0
-     - 0.83
-     - 2.31
-     - 1.48
+     - 0.80
+     - 2.27
+     - 1.59
      -
      - extracted, run A
      - open at ss_cold and ff_hot
    * - offset
      - at most 6 ps
-     - 4.72 ps
-     - 3.70 ps
-     - 9.50 ps
+     - 4.83 ps
+     - 3.69 ps
+     - 10.17 ps
      -
      - extracted, run A
      - open at ff_hot
@@ -278,32 +280,32 @@ Every row of the specification is listed below with its limit, its figures at th
      -
      -
      -
-     - 13.01 ps (worst of 20 samples at three OUT values, 15 of 60 above 6 ps)
+     - 11.48 ps (worst of 20 samples at three OUT values, 13 of 60 above 6 ps)
      - extracted, run A
      - open
    * - offset_stretch
      - at most 3 ps
-     - 4.72 ps
-     - 3.70 ps
-     - 9.50 ps
+     - 4.83 ps
+     - 3.69 ps
+     - 10.17 ps
      -
      - extracted, run A
-     - stretch, missed
+     - missed (stretch)
    * - reset_width
      - at most 150 ps
      - 95.1, 100.6 ps
      - 145.7, 146.5 ps
      - 65.6, 71.1 ps
      -
-     - extracted, run A
-     - met (at -40 and 105 C)
+     - schematic (PFD), run A
+     - met
    * - range_settle
      - at most 20 ns
-     - 11 ns
-     - 11 ns
-     - 15 ns
+     - 19.7 ns
+     - 15.7 ns
+     - 17.7 ns
      -
-     - extracted, run A
+     - extracted, with the logic, run A
      - met
    * - buffer_pm
      - at least 55 deg
@@ -315,59 +317,59 @@ Every row of the specification is listed below with its limit, its figures at th
      - met
    * - startup
      - at most 1000 ns
-     - 8 ns
-     - 62 ns
+     - 14 ns
+     - 72 ns
      - 0 ns
      -
-     - extracted, run A
+     - extracted, with the logic, run A
      - met
    * - power
      - at most 1.0 mW
-     - 1.37 mW
+     - 1.59 mW
      -
      -
      -
-     - extracted, run A
+     - extracted, with the logic, run A
      - open
    * - function_tt
      - at most 20%
-     - 3.81%
+     - 4.18%
      -
      -
      -
-     - extracted, run A
+     - extracted, with the logic, run A
      - met
    * - function
      - at most 20%
-     - 3.81%
-     - 3.16%
-     - 4.08%
+     - 4.18%
+     - 3.88%
+     - 3.97%
      -
-     - extracted, run A
+     - extracted, with the logic, run A
      - met
    * - model_charge
      - at most 5% of full scale
-     - not run
+     - 3.37%
+     - 2.98%
+     - 3.74%
      -
-     -
-     -
-     - model against extracted, run D
-     - open
+     - model against extracted, run A
+     - met
    * - logic_bench
      - 0 failures
-     - 1
+     - 0
      -
      -
      -
-     - model (RTL and real-number model in Icarus), run B
-     - open
+     - RTL and real-number model in Icarus, run A
+     - met
    * - logic_reset
      - 0 unknown outputs
      - 0
      -
      -
      -
-     - model (RTL in Icarus), run B
+     - RTL in Icarus, run A
      - met
    * - flow_setup
      - at least 0 ns
@@ -375,7 +377,7 @@ Every row of the specification is listed below with its limit, its figures at th
      -
      -
      -
-     - routed layout with extracted parasitics, run C
+     - routed, slow and fast libraries, 5% derate, run A
      - met
    * - flow_hold
      - at least 0 ns
@@ -383,7 +385,7 @@ Every row of the specification is listed below with its limit, its figures at th
      -
      -
      -
-     - routed layout with extracted parasitics, run C
+     - routed, slow and fast libraries, 5% derate, run A
      - met
    * - flow_violations
      - 0
@@ -391,10 +393,10 @@ Every row of the specification is listed below with its limit, its figures at th
      -
      -
      -
-     - routed layout, run C
+     - routed, run A
      - met
 
-The worst offset point lies at OUT 0.7 V at tt and ff_hot, and at 0.4 V at ss_cold. The power at tt splits into 0.90 mW for the PFD and drivers and 0.46 mW for the mirror bank, pump and buffer. The logic, the flow and the model rows run once with no corner, and their figure stands under tt. The flow's setup slack is the worst at the slow library (1.08 V, 125 C) and its hold slack the worst at the fast library (1.32 V, -40 C), each with a 5% derate. The one failure of run B is in the part of the logic bench that drives the real-number model (high range, FB leading by 300 ps), which was being written when the run was made.
+The worst offset point lies at OUT 0.7 V at tt and ff_hot, and at 0.4 V at ss_cold. The power at tt splits into 0.90 mW for the PFD and drivers (1.50 pC a cycle), 0.23 mW for chasp_ctrl and its clock taps, and 0.46 mW for the mirror bank, pump and buffer. The power bench measures the logic while it still counts its hold, which bounds its share from above. A run at tt that waited out the hold read 0.16 mW for the logic. The logic and flow rows run once with no corner, and their figure stands under tt. The flow's setup slack is the worst at the slow library (1.08 V, 125 C) and its hold slack the worst at the fast library (1.32 V, -40 C), each with a 5% derate. "With the logic" means that the flow's synthesised chasp_ctrl runs at transistor level in the bench. The settle and power benches give the logic an EN of its own, which rises at 2 ns, while the blocks take EN from the start, so that they need not wait out the hold, and RANGE reaches the legs through the logic.
 
 Runs
 ----
@@ -407,28 +409,17 @@ Runs
      - Command
      - Circuit
    * - A
-     - ``make test`` on a clean clone of commit c10affa, whose sign-off of signoff/chasp.toml holds 20 fixed-seed mismatch samples at tt
-     - extracted, before chasp_ctrl was in the top cell
+     - ``bash .ci/run`` with an empty HOME on a clean clone of commit cb75364, which runs ``make test`` and in it ``signoff run`` on signoff/chasp.toml, with 20 fixed-seed mismatch samples at tt
+     - extracted core, chasp_ctrl as standard cells
    * - B
-     - ``signoff sim signoff/chasp.toml logic --corner tt --samples 0``
-     - RTL of chasp_ctrl and the real-number model in Icarus
+     - ``make lock`` (runs/model/record.md), with the model's parameters from transistor runs at tt
+     - real-number model
    * - C
-     - ``signoff sim signoff/chasp.toml flow --corner tt --samples 0``
-     - chasp_ctrl routed by the kit's stock OpenROAD flow, timed with its parasitics
+     - ``signoff sim signoff/chasp.toml noise --corner CORNER --samples 0`` and ``signoff sim signoff/chasp.toml ontime --corner tt --samples 0`` on the tree of commit cb75364
+     - pump, mirror bank and buffer extracted, switch gates held through 250 ohm (noise); extracted core without the logic (ontime)
    * - D
-     - the model bench of the sign-off, not run yet
-     - real-number model against the extracted circuit
-   * - E
-     - ``signoff sim signoff/chasp.toml charge --corner tt --samples 0``, and the same for ``currents``
-     - extracted, tt
-   * - F
-     - ``signoff sim signoff/chasp.toml noise --corner tt --samples 0``
-     - pump, mirror bank and buffer extracted, switch gates held through 250 ohm
-   * - G
-     - ngspice at tt on two short decks made from the deck that ``signoff sim signoff/chasp.toml ontime --corner tt --samples 0`` writes
-     - extracted, with chasp_ctrl as standard cells in the power-down deck
-
-Run E repeats the tt figures of run A for the currents and charge rows. The ontime bench instantiates the top cell, whose logic holds the PFD in reset for 98 REF edges, so the committed deck measured no pulse. The on-times of run G come from a copy of its deck with chasp_analog (the top cell without the logic, EN on both enables) in place of chasp, and the power-down deck holds EN low with REF and FB either stopped or running.
+     - ngspice at tt on a short deck of the top cell made from a deck that ``signoff sim`` writes, EN low, before commit cb75364
+     - extracted core, chasp_ctrl as standard cells
 
 Noise estimate
 --------------
@@ -439,7 +430,7 @@ ngspice has no periodic noise analysis, and its devices are silent in transient,
 
    S_\theta = (S_{up} + S_{down}) \, \frac{t_{on}}{T_{ref}} \, \Big/ \left(\frac{I_{cp}}{2\pi}\right)^2, \qquad L = S_\theta / 2
 
-with S_up and S_down the squares of the spot noise of each side (A²/Hz), T_ref = 2 ns and the nominal Icp of the range. Inside the loop bandwidth the VCO output carries this noise multiplied by the division ratio of 25, which adds 28.0 dB. The on-times at the switch gates are 173.3 ps (up) and 203.1 ps (down) in run G, and the longer one is used for both sides.
+with S_up and S_down the squares of the spot noise of each side (A²/Hz), T_ref = 2 ns and the nominal Icp of the range. Inside the loop bandwidth the VCO output carries this noise multiplied by the division ratio of 25, which adds 28.0 dB. The on-times at the switch gates are 173.3 ps (up) and 203.1 ps (down) in run C, and the longer one is used for both sides.
 
 .. list-table::
    :header-rows: 1
@@ -467,12 +458,48 @@ with S_up and S_down the squares of the spot noise of each side (A²/Hz), T_ref 
      - -100.5 dBc/Hz
      - 25 uA
 
-The spot noise comes from run F. In the high range it falls from 23.49 (up) and 17.32 pA/rtHz (down) at 100 kHz to 10.26 and 5.30 pA/rtHz at 10 MHz, and in the low range from 6.74 and 4.90 to 3.56 and 2.24 pA/rtHz. The estimate leaves out the timing noise of the PFD and drivers, the noise of REF and the noise of the loop filter. ``python3 doc/plots.py`` with ``--noise`` and ``--ontime`` prints the table from the two logs.
+The spot noise comes from run C at tt. At ss_cold and ff_hot the spot noise at 1 MHz lies within 4% of these figures. In the high range it falls from 23.49 (up) and 17.32 pA/rtHz (down) at 100 kHz to 10.26 and 5.30 pA/rtHz at 10 MHz, and in the low range from 6.74 and 4.90 to 3.56 and 2.24 pA/rtHz. The estimate leaves out the timing noise of the PFD and drivers, the noise of REF and the noise of the loop filter. ``python3 doc/plots.py`` with ``--noise`` and ``--ontime`` prints the table from the two logs.
 
 Model, lock transients and reference spur
 -----------------------------------------
 
-The real-number SystemVerilog model in model/ takes its up and down currents against OUT, its reset width and its charge lost to the filter from the transistor benches of the same corner. The model bench runs it over the phase errors of the charge bench and holds it to the transistors within 5% of full scale (row model_charge). With a behavioural VCO of 12.5 GHz and 1 GHz/V and a divide-by-25, the model runs the lock transients of both ranges and a reference-spur estimate, which is labelled as an estimate. ``make lock`` records both in runs/model/record.md.
+The real-number SystemVerilog model in model/ holds chasp_ctrl's RTL, a PFD with the reset width of the transistors, and a pump whose up and down currents follow OUT in each range, with the charge of each switch edge and the charge that the source nodes share with OUT. The model bench takes these parameters from transistor runs of the same corner, runs the model over the phase errors of the charge bench in Icarus Verilog, and holds the two charge curves within 5% of full scale (row model_charge). With a behavioural VCO of 12.5 GHz at 0.55 V and 1 GHz/V, a divide-by-25 and the reference loop filter, the model runs the lock transients of both ranges and a reference-spur estimate. ``make lock`` records them in runs/model/record.md, with parameters from the transistors at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 18 18 34
+
+   * - Range
+     - Step at 4 us
+     - Lock time
+     - Static phase error in lock
+     - Reference spur at the VCO output, estimate
+   * - high
+     - 1% in frequency
+     - 897 ns
+     - +5.0 ps
+     - -83.4 dBc
+   * - high
+     - 200 ps in phase
+     - 716 ns
+     - +5.0 ps
+     -
+   * - low
+     - 1% in frequency
+     - 5630 ns, with cycle slips
+     - -25.6 ps
+     - -78.4 dBc
+   * - low
+     - 200 ps in phase
+     - 3416 ns
+     - -25.6 ps
+     -
+
+All of these figures come from the model. The lock time ends when FB - REF stays within 5 ps of its final value. The spur is estimated from the 500 MHz component of the model's control-voltage ripple in lock, which frequency-modulates an ideal VCO. The model has no noise, so the spur is an estimate only. The static error of the low range rests on the switch-edge charges and the charge shared with the source nodes, which no transistor figure checks in a closed loop.
+
+.. figure:: ../runs/model/lock_high.png
+
+   Lock transients of the model in the high range (tt parameters)
 
 Layout
 ------
@@ -513,4 +540,4 @@ The nearest N+ area lies 18.0 um from a substrate tie (2.0 um of margin on LU.b)
 Plots
 -----
 
-doc/plots.py draws plot_charge.png and plot_currents.png from the run.log of the charge and currents benches, adds the model's curve from its model_charge.log when given, and draws plot_lock.png from lines ``lock SPAN TIME VCTRL`` when given. ``make plots`` remakes the pictures from the sign-off run folders at tt.
+doc/plots.py draws plot_charge.png and plot_currents.png from the run.log of the charge and currents benches, and adds the model's curve from its model_charge.log when given. ``make plots`` remakes the pictures from the sign-off run folders at tt. bench/lock.py draws the lock pictures in runs/model.

@@ -120,7 +120,7 @@ The plan was reviewed against the specification before design work began, with c
    * - V8
      - The control logic at transistor level doubles the devices of the whole-circuit benches, and its 96-cycle hold comes before any pump pulse. Run at tt with `signoff sim` on the drawn core, the function, settle and startup benches took 16, 26 and 22 minutes, against 6, 5 and 9 without the logic, and the power bench 11 minutes against 1. With the model bench's own transistor runs, CI could no longer finish in 30 minutes.
      - high
-     - The settle and power benches give the logic an EN of its own, which rises at 2 ns, while the blocks take EN and RANGE as the logic's outputs stand once the hold is over. The settle bench keeps RANGE through the logic. The function bench, which must run the hold, steps 20 ps. The charge bench settles six cycles at each error instead of ten, the startup bench ends 150 ns after the ramp, and chasp holds the flow's synthesised netlist (35 cells) rather than the routed one (45 cells).
+     - The settle and power benches give the logic an EN of its own, which rises at 2 ns, while the blocks take EN and RANGE as the logic's outputs stand once the hold is over. The settle bench keeps RANGE through the logic. The function bench, which must run the hold, steps 20 ps. The charge bench settles six cycles at each error instead of ten, the startup bench ends 150 ns after the ramp, and chasp holds the flow's synthesised netlist (35 cells) rather than the routed one (45 cells). `.ci/run` on a clean clone of commit cb75364 then took 38.6 minutes, which misses the 30-minute aim (signoff/pending).
      - the CI run time of each landing
    * - D1
      - The range switches put about 0.55 pF on src_p and src_n, against 120 fF. Each node takes its capacitance times V(OUT) - V(DUM) per pulse, so the pump's gain read 9% high, the function figure 19.5% at tt and 32.7% at ss_cold, and each mV of buffer offset cost 3.5 to 5.5 ps, which gave 9.6 ps of sampled offset.
@@ -188,12 +188,12 @@ The plan was reviewed against the specification before design work began, with c
      - No change to the logic. EN must be low while the supply ramps for the hold to apply, which the datasheet states. The startup row holds DUM and the legs from a ramp with EN high, whatever state the flops take.
      - startup at every corner
    * - L5
-     - While the PFD is held, enabling the buffer moves OUT by 26 to 64 mV against an aim of 10 mV. The PMOS input pair's well, tied to its common source, rises from about OUT to OUT + 0.45 V as the pair turns on, and the gates on INP couple that step, and DUM's swing while the buffer starts, into the filter.
+     - While the PFD is held, enabling the buffer moves OUT by 26.0 to 64.1 mV against an aim of 10 mV (sign-off of commit cb75364). The PMOS input pair's well, tied to its common source, rises from about OUT to OUT + 0.45 V as the pair turns on, and the gates on INP couple that step, and DUM's swing while the buffer starts, into the filter.
      - medium
      - None yet. A longer hold does not help, since the kick comes from the buffer itself.
      - out_excursion_mv, printed by the function bench at every corner; listed in signoff/pending
    * - L6
-     - The logic and its clock taps draw 0.16 mW at tt once the hold is over, and 0.22 mW while counting it, on top of the 1.37 mW of the blocks.
+     - The logic and its clock taps draw 0.16 mW at tt once the hold is over, and 0.23 mW while counting it, on top of the 1.37 mW of the blocks.
      - low
      - None. The power bench measures the logic while it counts, which bounds its share from above, and the power row was open already.
      - power

@@ -202,7 +202,7 @@ REF loaded by the logic's clock pins
    Twelve flop clock pins on REF, about 36 fF in the kit's Liberty, would have delayed REF against FB by about 9 ps behind the 250 ohm source (an estimate from the Liberty, not simulated). REF reaches the logic through a kit buffer, and FB drives an equal buffer with no load.
 
 OUT kicked while the buffer starts
-   The function bench's new figure of OUT over the enable hold read 55.7 mV at tt, 64.1 mV at ss_cold and 26.0 mV at ff_hot (`signoff sim` with the synthesised logic, extracted core), against an aim of 10 mV. A probe of the tt run (plain ngspice on a copy of its deck, 20 ps step) showed no current into OUT until the legs and the buffer were enabled, then up to 14 uA in both directions over 50 ns and a pulse of 73 uA near 60 ns. In those 50 ns the PMOS input pair's common source, which carries its well, rose from 0.53 to 1.0 V, the NMOS pair's fell from 0.60 to 0.2 V, and DUM sagged 80 mV below OUT until the buffer's bottom-source bias came up and DUM jumped back. The gates on INP couple these steps into the filter. Before the logic was added the same enable moved OUT by about +51 and -36 mV, so a longer hold cannot help. No fix has been tried yet, and the figure stands in signoff/pending.
+   The function bench's new figure of OUT over the enable hold read 55.7 mV at tt, 64.1 mV at ss_cold and 26.0 mV at ff_hot (`signoff sim` with the synthesised logic, extracted core), against an aim of 10 mV. A probe of the tt run (plain ngspice on a copy of its deck, 20 ps step) showed no current into OUT until the legs and the buffer were enabled, then up to 14 uA in both directions over 50 ns and a pulse of 73 uA near 60 ns. In those 50 ns the PMOS input pair's common source, which carries its well, rose from 0.53 to 1.0 V, the NMOS pair's fell from 0.60 to 0.2 V, and DUM sagged 80 mV below OUT until the buffer's bottom-source bias came up and DUM jumped back. The gates on INP couple these steps into the filter. Before the logic was added the same enable moved OUT by about +51 and -36 mV, so a longer hold cannot help. The sign-off run of commit cb75364 read 55.7, 64.1 and 26.0 mV. Tying the PMOS pair's well to VDD would remove the largest step, but that buffer read 25 ns of range_settle at tt (range_settle attempt 12). No fix has been tried yet, and the figure stands in signoff/pending.
 
 Drawn core
 ----------
@@ -260,6 +260,7 @@ power (at most 1.0 mW)
    7. Input and feedback PMOS of the PFD's edge gates cut (charge attempt 14): 1.494 pC a cycle against 1.492 pC in the short copy, no saving. Not kept.
    8. Buffer of the third build, extracted: 1.367 mW, the PFD and drivers 0.902 mW (1.50 pC a cycle), the buffer about 240 uA in a short schematic deck of it at tt.
    9. Core with fewer and wider fingers, extracted: 1.401 mW, from a higher class-AB idle, and 1.366 mW once the replicas were resized (see above). The PFD and drivers are unchanged at 0.902 mW.
+   10. chasp_ctrl and its clock taps added to the bench, in the sign-off run of `.ci/run` on a clean clone of commit cb75364: 1.593 mW, of which the logic draws 0.227 mW while it counts its hold (0.164 mW once held, `signoff sim` at tt on a deck that waited out the hold). Open.
 
 offset_mc (at most 6 ps)
    1. First drivers: 21.9 ps worst of 60.
@@ -283,6 +284,7 @@ CI run time (30 minutes on 8 cores, the aim of CI)
    1. Third build, in the sign-off run of `make test` on a clean clone of commit 45d7090: 46 minutes, about 16,500 CPU seconds of ngspice in the spec check. Each extracted finger was a transistor of its own, and the startup run at ff_hot started 26 minutes in, after the runs of the rows before it.
    2. Fewer and wider fingers in the buffer and mirror bank, a 1 ns step cap on the held runs of the currents and charge benches, the offset and reset benches at the second REF edge, the startup bench ending 300 ns after the ramp, and the function bench's errors from 200 ns: 25 minutes (1,514 s) on a clean clone of commit bf43d99, green.
    3. As 2 with the offset bench starting the PFD reset: 24 minutes (1,445 s) on a clean clone of commit c10affa, of which the spec check took 1,342 s. Met.
+   4. chasp_ctrl at transistor level in the function, settle, startup and power benches, the model, logic and flow benches added. Run alone at tt with `signoff sim`, the function, settle and startup benches took 16, 26 and 22 minutes and the power bench 11. The settle and power benches then gave the logic an EN of its own so that they skip the hold (14 and 2.5 minutes), the function bench stepped 20 ps (11 minutes), the charge bench settled six cycles instead of ten (10 minutes), the startup bench ended 150 ns after the ramp with a 200 ps step (18 minutes), and chasp took the synthesised netlist of 35 cells instead of the routed one of 45. `.ci/run` on a clean clone of commit cb75364 took 38.6 minutes (2,317 s), of which the spec check took 2,141 s, green. The startup runs started about 8 minutes into the spec check and ran about 24 minutes each under full load. Open.
 
 function (at most 20% at every corner)
    1. First build: 32.7% at ss_cold.

@@ -146,22 +146,6 @@ def current_curves(text):
     return {key: sorted(points.items()) for key, points in table.items()}
 
 
-# lock transient of the model
-
-def lock_curves(text):
-    """'lock SPAN TIME VCTRL' lines: {span: [(time us, control voltage V)]} in time order."""
-    table = {}
-    for span, time, volts in tagged(text, "lock", 3):
-        table.setdefault(int(span), []).append((time / MICRO, volts))
-    for span, points in table.items():
-        if span not in RANGES:
-            raise PlotError(f"lock transient of unknown range {span}")
-        times = [time for time, _ in points]
-        if any(later <= earlier for earlier, later in zip(times, times[1:])):
-            raise PlotError(f"lock transient of the {RANGES[span][0]} range is not in time order")
-    return table
-
-
 # phase noise from the held pump's spot noise
 
 def on_time_ps(text, source="ontime log"):
@@ -279,25 +263,11 @@ def plot_currents(curves, path):
     save(figure_, path)
 
 
-def plot_lock(curves, path):
-    figure_, axes = new_figure(1, 1)
-    axis = axes[0][0]
-    for span in sorted(curves, reverse=True):
-        axis.plot([time for time, _ in curves[span]], [volts for _, volts in curves[span]],
-                  linewidth=0.8, label=f"{RANGES[span][0]} range")
-    axis.set_xlabel("time (us)")
-    axis.set_ylabel("control voltage (V)")
-    axis.grid(True, linewidth=0.4)
-    axis.legend(fontsize="small")
-    save(figure_, path)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--charge", required=True, help="run.log of the charge bench")
     parser.add_argument("--currents", required=True, help="run.log of the currents bench")
     parser.add_argument("--model-charge", help="model_charge.log of the model bench")
-    parser.add_argument("--lock", help="lock transients of the model, as 'lock SPAN TIME VCTRL' lines")
     parser.add_argument("--noise", help="run.log of the noise bench")
     parser.add_argument("--ontime", help="run.log of the ontime bench")
     parser.add_argument("--out", default="doc", help="folder of the pictures")
@@ -313,9 +283,6 @@ def main(argv=None):
         model = None
         if arguments.model_charge:
             model = charge_curves(read(arguments.model_charge, "model charge log"))
-        lock = None
-        if arguments.lock:
-            lock = lock_curves(read(arguments.lock, "lock transient"))
         noise = None
         if arguments.noise:
             noise = noise_table(read(arguments.noise, "noise bench log"), read(arguments.ontime, "ontime bench log"))
@@ -327,8 +294,6 @@ def main(argv=None):
     out.mkdir(parents=True, exist_ok=True)
     plot_charge(transistors, icp, model, out / "plot_charge.png")
     plot_currents(currents, out / "plot_currents.png")
-    if lock is not None:
-        plot_lock(lock, out / "plot_lock.png")
     if noise is not None:
         print("\n".join(noise))
     return 0

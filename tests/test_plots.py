@@ -129,15 +129,6 @@ def test_garbled_currents_fail(broken):
         plots.current_curves(broken)
 
 
-def test_lock_known_answer_and_order():
-    curves = plots.lock_curves("lock 1 0 0.55\nlock 1 1e-7 0.60\nlock 0 0 0.5\n")
-    assert curves[1] == [(0.0, 0.55), (pytest.approx(0.1), 0.60)]
-    with pytest.raises(PlotError, match="time order"):
-        plots.lock_curves("lock 1 1e-7 0.55\nlock 1 0 0.60\n")
-    with pytest.raises(PlotError):
-        plots.lock_curves("lock 2 0 0.55\n")
-
-
 # phase noise
 
 def test_phase_noise_known_answer():
@@ -210,13 +201,11 @@ def test_missing_log_fails(tmp_path, capsys):
 def test_pictures_are_written_and_small(tmp_path):
     charge = tmp_path / "charge.log"
     currents = tmp_path / "currents.log"
-    lock = tmp_path / "lock.log"
     charge.write_text(CHARGE_LOG)
     currents.write_text(CURRENTS_LOG)
-    lock.write_text("lock 1 0 0.55\nlock 1 1e-7 0.6\nlock 0 0 0.5\nlock 0 1e-7 0.52\n")
     code = plots.main(["--charge", str(charge), "--currents", str(currents), "--model-charge", str(charge),
-                       "--lock", str(lock), "--out", str(tmp_path / "pictures")])
+                       "--out", str(tmp_path / "pictures")])
     assert code == 0
-    for name in ("plot_charge.png", "plot_currents.png", "plot_lock.png"):
+    for name in ("plot_charge.png", "plot_currents.png"):
         size = (tmp_path / "pictures" / name).stat().st_size
         assert 0 < size < 80_000

@@ -8,16 +8,18 @@ CHASP is the phase-frequency detector and charge pump of the clock-recovery PLL 
  FB  ──►│ NAND PFD │ dn_n │ skewed     │ gn_out,gn_dum │ steering switches       │      (rppd, cap_cmim)
         │ + reset  │─────►│ chains     │──────────────►│ dummy node DUM + decap  │
         │ delay    │      └────────────┘               └──▲──────▲───────▲───────┘
- EN ───►└──────────┘                        src_p (PMOS legs)│      │DUM    │OUT
+ pfd_en►└──────────┘                        src_p (PMOS legs)│      │DUM    │OUT
                      ┌──────────────────────────┐           │   ┌──┴───────┴───┐
  IREF ──────────────►│ chasp_mirror             │───────────┘   │ chasp_buf    │
- RANGE, EN ─────────►│ cascode bank, 4+4 legs   │ src_n (NMOS)  │ N+P inputs   │
+ range_out, bias_en ►│ cascode bank, 4+4 legs   │ src_n (NMOS)  │ N+P inputs   │
                      │ unused legs steered to   │──────────────►│ class-AB out │
                      │ DUM, bias for buffer     │  ibuf         └──────────────┘
                      └──────────────────────────┘
+
+ REF, EN, RANGE ──► chasp_ctrl (standard cells) ──► pfd_en, bias_en (mirror bank and buffer), range_out
 ```
 
-The PFD and driver widths were first searched by a particle swarm with ngspice in the loop (sizing/), after "Transistor Sizing Using Particle Swarm Optimisation" (Section IV). The recorded search under the revised limits ended infeasible, and the reset path and the drivers were then sized by hand: every driver stage is skewed so that the edge that starts a pulse is the strong one, and each steering pair makes before it breaks. Every leg of the mirror bank conducts at all times through one of its two cascodes, one to the source node and one to DUM. The range switches sit at the cascode sources, so a RANGE change never steps a bias line, and only cascode drains and the steering pair load src_p and src_n.
+The PFD and driver widths were first searched by a particle swarm with ngspice in the loop (sizing/), after "Transistor Sizing Using Particle Swarm Optimisation" (Section IV). The recorded search under the revised limits ended infeasible, and the reset path and the drivers were then sized by hand: every driver stage is skewed so that the edge that starts a pulse is the strong one, and each steering pair makes before it breaks. Every leg of the mirror bank conducts at all times through one of its two cascodes, one to the source node and one to DUM. The range switches sit at the cascode sources, so a RANGE change never steps a bias line, and only cascode drains and the steering pair load src_p and src_n. The control logic chasp_ctrl (rtl/chasp_ctrl.sv) synchronises EN and RANGE to REF, enables the legs and the buffer, releases the PFD 96 REF cycles later, applies RANGE at a falling REF edge, and cuts everything at once when EN falls.
 
 ## Ports
 
@@ -26,8 +28,8 @@ The PFD and driver widths were first searched by a particle swarm with ngspice i
 | REF | input | Reference clock, rising edges compared |
 | FB | input | Divided VCO clock, rising edges compared |
 | IREF | input | 10 uA reference current into a diode-connected NMOS |
-| RANGE | input | 1 selects 100 uA, 0 selects 25 uA |
-| EN | input | 1 enables the macro, 0 holds the PFD in reset and cuts the legs and the buffer |
+| RANGE | input | 1 selects 100 uA, 0 selects 25 uA, applied at a falling REF edge after a two-flop synchroniser |
+| EN | input | 1 enables the legs and the buffer two REF edges later and releases the PFD 96 REF cycles after that. 0 holds the PFD in reset and cuts the legs and the buffer at once |
 | OUT | output | Pump current into the loop filter |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
@@ -35,31 +37,37 @@ The top cell is `.subckt chasp REF FB IREF RANGE EN OUT VDD VSS` in netlist/chas
 
 ## Results
 
-The pump, the mirror bank and the buffer are drawn and extracted (capacitance only) in every row of signoff/chasp.toml; the PFD, the drivers and the loop filter stay schematics with wire-load estimates. Every figure below comes from the sign-off run of `make test` in a clean clone of commit c10affa, and the sampled rows from its 20 fixed-seed mismatch samples at tt. Rows still open stand in signoff/pending with their reasons, and doc/failures.rst records the attempts at each. The block benches and the offset bench at seven further corners (supply, temperature and passives at opposite extremes) are in runs/crossings/record.md.
+The pump, the mirror bank and the buffer are drawn and extracted (capacitance only) in every row of signoff/chasp.toml. The PFD, the drivers and the loop filter stay schematics with wire-load estimates, and chasp_ctrl is the flow's synthesised netlist of the kit's standard cells at transistor level. Every figure below comes from the sign-off run of `make test` (started by `.ci/run` with an empty HOME) in a clean clone of commit cb75364, and the sampled rows from its 20 fixed-seed mismatch samples at tt. Rows still open stand in signoff/pending with their reasons, and doc/failures.rst records the attempts at each. The block benches and the offset bench at seven further corners (supply, temperature and passives at opposite extremes) are in runs/crossings/record.md, from the circuit before chasp_ctrl was added. The datasheet (doc/datasheet.rst) gives the same figures with the pins, the timing of the logic and the noise estimate.
 
-| Row | Limit | tt | ss_cold | ff_hot | State |
-|---|---|---|---|---|---|
-| mismatch_high | at most 4% | 1.08% | 0.64% | 1.29% | met |
-| mismatch_low | at most 4% | 0.86% | 0.56% | 1.11% | met |
-| mismatch_high_mc | at most 4% | 2.21% (worst of 20) | | | met |
-| mismatch_low_mc | at most 4% | 2.24% (worst of 20) | | | met |
-| range_high | at most 10% | 1.51% | 1.49% | 5.35% | met |
-| range_low | at most 10% | 1.45% | 1.38% | 5.37% | met |
-| charge_high | at most 1.0 | 1.87 | 2.29 | 2.82 | open |
-| charge_low | at most 1.0 | 0.83 | 2.31 | 1.48 | open at ss_cold and ff_hot |
-| offset | at most 6 ps | 4.72 ps | 3.70 ps | 9.50 ps | open at ff_hot |
-| offset_mc | at most 6 ps | 13.01 ps (worst of 60, 15 above 6 ps) | | | open |
-| reset_width | at most 150 ps | 95.1, 100.6 ps | 145.7, 146.5 ps | 65.6, 71.1 ps | met (at -40 and 105 C) |
-| range_settle | at most 20 ns | 11 ns | 11 ns | 15 ns | met |
-| buffer_pm | at least 55 deg | 81.3 deg | 80.6 deg | 74.7 deg | met |
-| startup | at most 1000 ns | 8 ns | 62 ns | 0 ns | met |
-| power | at most 1.0 mW | 1.37 mW | | | open |
-| function_tt | at most 20% | 3.81% | | | met |
-| function | at most 20% | 3.81% | 3.16% | 4.08% | met |
+| Row | Limit | tt | ss_cold | ff_hot | From | State |
+|---|---|---|---|---|---|---|
+| mismatch_high | at most 4% | 1.07% | 0.64% | 1.29% | extracted | met |
+| mismatch_low | at most 4% | 0.88% | 0.56% | 1.12% | extracted | met |
+| mismatch_high_mc | at most 4% | 1.72% (worst of 20) | | | extracted | met |
+| mismatch_low_mc | at most 4% | 1.71% (worst of 20) | | | extracted | met |
+| range_high | at most 10% | 1.51% | 1.48% | 5.36% | extracted | met |
+| range_low | at most 10% | 1.45% | 1.38% | 5.37% | extracted | met |
+| charge_high | at most 1.0 | 1.95 | 2.30 | 2.81 | extracted | open |
+| charge_low | at most 1.0 | 0.80 | 2.27 | 1.59 | extracted | open at ss_cold and ff_hot |
+| offset | at most 6 ps | 4.83 ps | 3.69 ps | 10.17 ps | extracted | open at ff_hot |
+| offset_mc | at most 6 ps | 11.48 ps (worst of 60, 13 above 6 ps) | | | extracted | open |
+| reset_width | at most 150 ps | 95.1, 100.6 ps | 145.7, 146.5 ps | 65.6, 71.1 ps | schematic (PFD) | met (at -40 and 105 C) |
+| range_settle | at most 20 ns | 19.7 ns | 15.7 ns | 17.7 ns | extracted, with the logic | met |
+| buffer_pm | at least 55 deg | 81.3 deg | 80.6 deg | 74.7 deg | extracted | met |
+| startup | at most 1000 ns | 14 ns | 72 ns | 0 ns | extracted, with the logic | met |
+| power | at most 1.0 mW | 1.59 mW | | | extracted, with the logic | open |
+| function_tt | at most 20% | 4.18% | | | extracted, with the logic | met |
+| function | at most 20% | 4.18% | 3.88% | 3.97% | extracted, with the logic | met |
+| model_charge | at most 5% | 3.37% | 2.98% | 3.74% | model against extracted | met |
+| logic_bench | 0 failures | 0 | | | RTL and model in Icarus | met |
+| logic_reset | 0 unknown outputs | 0 | | | RTL in Icarus | met |
+| flow_setup | at least 0 ns | 0.157 ns | | | routed, slow and fast libraries, 5% derate | met |
+| flow_hold | at least 0 ns | 0.077 ns | | | routed, slow and fast libraries, 5% derate | met |
+| flow_violations | 0 | 0 | | | routed | met |
 
-The worst offset point lies at OUT 0.7 V at tt and ff_hot, and at 0.4 V at ss_cold. The power at tt splits into 0.90 mW for the PFD and drivers (1.50 pC a cycle) and 0.46 mW for the mirror bank, pump and buffer. After EN rises, the legs come within 2% of their final current and DUM within 1 mV of OUT in 94, 126 and 46 ns at tt, ss_cold and ff_hot (enable_settle_ns, printed by the function bench, no row).
+The worst offset point lies at OUT 0.7 V at tt and ff_hot, and at 0.4 V at ss_cold. The power at tt splits into 0.90 mW for the PFD and drivers (1.50 pC a cycle), 0.23 mW for the logic and its clock taps while it counts its hold, and 0.46 mW for the mirror bank, pump and buffer. RANGE reaches the legs 3.2, 3.5 and 3.1 ns after the pin at tt, ss_cold and ff_hot, and range_settle counts from the pin. After the logic enables the legs, they come within 2% of their final current and DUM within 1 mV of OUT in 98, 128 and 68 ns (enable_settle_ns of the function bench, no row), inside the 192 ns hold (hold_ns). While the buffer starts, OUT moves by 55.7, 64.1 and 26.0 mV (out_excursion_mv), against an aim of 10 mV, which stands open in signoff/pending. The planted faults of the circuit (a cascode bias on the wrong line, a reset delay chain with four times its load, RANGE without its synchroniser) are each caught by their row, and the layout fault by the drawn core's LVS.
 
-The drawn core signs off on its own (signoff/chasp_core.toml, SIGNOFF PASS): zero DRC errors and an LVS match for each cell, and the drawn buffer's phase margin is 74.7 degrees with the drawn mirror bank and pump as its bias and load. The cells measure 88 by 74 um (pump with its 7.7 pF DUM decap), 119 by 282 um (mirror bank) and 88 by 286 um (buffer). The nearest N+ area lies 18.0 um from a substrate tie (2.0 um of margin on LU.b), and the tightest wide-metal spacing keeps 0.45 um of margin (M1.e). The extracted source nodes are 101 fF (src_p) and 137 fF (src_n) at tt. The planted layout fault (a mirror leg's drain on the wrong net) is caught by the drawn core's LVS, and the planted cascode-bias and reset-delay faults by the sign-off of the circuit. The whole of `make test` on the clean clone of commit c10affa, started with an empty HOME, ended SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the circuit, with both planted circuit faults caught, in 24 minutes (1,445 s) on 8 cores. The spec check of the circuit took 1,342 s of that.
+The drawn core signs off on its own (signoff/chasp_core.toml, SIGNOFF PASS): zero DRC errors and an LVS match for each cell, and the drawn buffer's phase margin is 74.7 degrees with the drawn mirror bank and pump as its bias and load. The cells measure 88 by 74 um (pump with its 7.7 pF DUM decap), 119 by 282 um (mirror bank) and 88 by 286 um (buffer). The nearest N+ area lies 18.0 um from a substrate tie (2.0 um of margin on LU.b), and the tightest wide-metal spacing keeps 0.45 um of margin (M1.e). The whole of `.ci/run` on the clean clone of commit cb75364 ended SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the circuit, with every planted fault caught, in 38.6 minutes (2,317 s) on 8 cores, of which the spec check of the circuit took 2,141 s. That misses the aim of 30 minutes, which stands in signoff/pending.
 
 ## Use
 
