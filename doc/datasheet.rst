@@ -155,7 +155,7 @@ Enable timing and power-down current
    * - RANGE change to RANGE_OUT
      - 1 to 3.5 ns (3.2, 3.5 and 3.1 ns at tt, ss_cold and ff_hot for a change 300 ps after a rising REF edge, run A)
 
-The disabled macro draws current from VDD because the feeder and the cascode-bias branches of the mirror bank keep running with EN low. This lets the legs recover in under 130 ns instead of the 300 to 355 ns that a 10 uA reference needs to recharge the bias lines.
+The disabled macro draws current from VDD because the feeder and the cascode-bias branches of the mirror bank keep running with EN low. This lets the legs recover in under 130 ns (run A) instead of the 300 to 355 ns that the first build's mirror bank, which cut its bias with EN, took to recharge about 8 pF from the 10 uA reference at tt (Design failures, section Mirror bank, Slow enable, schematic).
 
 .. list-table::
    :header-rows: 1
