@@ -218,6 +218,52 @@ def settle_time(cycles, edge):
     return cycles[last_out + 1][0] - edge
 
 
+# mean pump current at large phase and frequency errors
+
+PERIOD_S = 2e-9
+
+
+def two_sides(rows, centre, kind):
+    """rows: (error, current); one error below centre and one above. Returns {False: below, True: above}."""
+    table = {}
+    for error, current in rows:
+        if error == centre:
+            raise MeasureError(f"{kind} case {error:g} has no error")
+        side = error > centre
+        if side in table:
+            raise MeasureError(f"two {kind} cases on the same side of {centre:g}")
+        table[side] = (error, current)
+    if len(table) != 2:
+        raise MeasureError(f"the {kind} cases need an error on each side of {centre:g}")
+    return table
+
+
+def acquisition(phases, frequencies):
+    """phases: (FB lag s, mean current into OUT A); frequencies: (FB over REF frequency, mean current A).
+
+    Each current is divided by its due value: the high-range current times the lag over the period for a
+    phase error, and half the high-range current against the sign of a frequency error, since an ideal
+    tri-state PFD gives that mean over a whole slip. Returns the currents in uA and the worst ratio of each."""
+    figures = {}
+    phase = two_sides(phases, 0.0, "phase")
+    frequency = two_sides(frequencies, 1.0, "frequency")
+    if phase[False][0] < -PERIOD_S or phase[True][0] > PERIOD_S or frequency[False][0] <= 0.0:
+        raise MeasureError("a phase error beyond a period or a frequency ratio not above zero")
+    ratios = []
+    for side, name in ((False, "lead"), (True, "lag")):
+        lag, current = phase[side]
+        figures[f"phase_{name}_ua"] = current * 1e6
+        ratios.append(current / (HIGH_RANGE_A * lag / PERIOD_S))
+    figures["phase_ratio"] = min(ratios)
+    ratios = []
+    for side, name, sign in ((False, "slow", 1.0), (True, "fast", -1.0)):
+        current = frequency[side][1]
+        figures[f"frequency_{name}_ua"] = current * 1e6
+        ratios.append(current / (sign * HIGH_RANGE_A / 2))
+    figures["frequency_ratio"] = min(ratios)
+    return figures
+
+
 # whole circuit into the loop filter
 
 def function_error_pct(blocks):
@@ -312,6 +358,8 @@ def figures(bench, text):
                 "out_excursion_mv": excursion_mv}
     if bench == "reset":
         return {"width_ps": overlap_ps(samples(text, "edges", 4))}
+    if bench == "acquire":
+        return acquisition(samples(text, "phase", 2), samples(text, "frequency", 2))
     raise MeasureError(f"unknown bench {bench!r}")
 
 

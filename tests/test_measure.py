@@ -288,6 +288,74 @@ def test_overlap_swapped_edges_fail():
         measure.overlap_ps([(1.08e-9, 1.07e-9, 1.00e-9, 1.01e-9)])
 
 
+# mean current at large phase and frequency errors
+
+def ideal_acquisition(scale=1.0):
+    phases = [(-600 * PS, -30 * UA * scale), (600 * PS, 30 * UA * scale)]
+    frequencies = [(1.02, -50 * UA * scale), (0.98, 50 * UA * scale)]
+    return phases, frequencies
+
+
+def test_acquisition_known_answer():
+    figures = measure.acquisition(*ideal_acquisition())
+    assert figures["phase_ratio"] == pytest.approx(1.0)
+    assert figures["frequency_ratio"] == pytest.approx(1.0)
+    assert figures["phase_lead_ua"] == pytest.approx(-30.0)
+    assert figures["frequency_fast_ua"] == pytest.approx(-50.0)
+
+
+def test_acquisition_half_current_reads_half():
+    figures = measure.acquisition(*ideal_acquisition(0.5))
+    assert figures["phase_ratio"] == pytest.approx(0.5)
+    assert figures["frequency_ratio"] == pytest.approx(0.5)
+
+
+def test_acquisition_wrong_sign_reads_negative():
+    # the pattern of lost edges: a lead that pumps up, a fast FB that pumps up
+    phases = [(-600 * PS, 8.2 * UA), (600 * PS, 30 * UA)]
+    frequencies = [(1.02, 2.4 * UA), (0.98, 50 * UA)]
+    figures = measure.acquisition(phases, frequencies)
+    assert figures["phase_ratio"] == pytest.approx(-8.2 / 30)
+    assert figures["frequency_ratio"] == pytest.approx(-2.4 / 50)
+
+
+def test_acquisition_worst_in_both_orders():
+    phases = [(-600 * PS, -27 * UA), (600 * PS, 15 * UA)]
+    frequencies = [(1.02, -20 * UA), (0.98, 40 * UA)]
+    forward = measure.acquisition(phases, frequencies)
+    backward = measure.acquisition(list(reversed(phases)), list(reversed(frequencies)))
+    for figures in (forward, backward):
+        assert figures["phase_ratio"] == pytest.approx(0.5)
+        assert figures["frequency_ratio"] == pytest.approx(0.4)
+    swapped = measure.acquisition([(-600 * PS, -15 * UA), (600 * PS, 27 * UA)],
+                                  [(1.02, -40 * UA), (0.98, 20 * UA)])
+    assert swapped["phase_ratio"] == pytest.approx(0.5)
+    assert swapped["frequency_ratio"] == pytest.approx(0.4)
+
+
+def test_acquisition_missing_or_repeated_cases_fail():
+    phases, frequencies = ideal_acquisition()
+    with pytest.raises(MeasureError):
+        measure.acquisition(phases[:1], frequencies)
+    with pytest.raises(MeasureError):
+        measure.acquisition([phases[0], phases[0]], frequencies)
+    with pytest.raises(MeasureError):
+        measure.acquisition(phases, [(1.0, 0.0), frequencies[1]])
+    with pytest.raises(MeasureError):
+        measure.figures("acquire", "phase -6e-10 -3e-05\nphase 6e-10 3e-05\n")
+    with pytest.raises(MeasureError):
+        measure.figures("acquire", "phase -6e-10 -3e-05\nphase 6e-10\nfrequency 1.02 -5e-05\n"
+                                   "frequency 0.98 5e-05\n")
+
+
+def test_acquisition_from_a_log():
+    text = "phase -6e-10 -3e-05\nphase 6e-10 2.4e-05\nfrequency 1.02 -5e-05\nfrequency 0.98 4e-05\n"
+    figures = measure.figures("acquire", text)
+    assert figures["phase_ratio"] == pytest.approx(0.8)
+    assert figures["frequency_ratio"] == pytest.approx(0.8)
+    assert figures["phase_lag_ua"] == pytest.approx(24.0)
+
+
 # charge through each output switch
 
 def test_switch_charges_that_net_to_the_point_pass():
