@@ -202,3 +202,8 @@ The plan was reviewed against the specification before design work began, with c
      - low
      - None. The datasheet gives the disabled current with the clocks stopped (36.85 uA) and running.
      - the datasheet's power-down figures
+   * - P1
+     - Edges within 1.2 ns of a reset's end at ss_cold were lost, so large phase and frequency errors pumped the wrong way.
+     - high
+     - Latches re-arm from rq_latch, a copy of the reset request.
+     - acquire rows

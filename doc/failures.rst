@@ -219,6 +219,15 @@ Fault planted in a drawn cell not caught
 Each drawn finger a transistor of its own
    The extractor makes a transistor of every gate finger, so the extracted core held 366 transistors (buffer 174, mirror bank 184, pump 8), and with the PFD and drivers every time step evaluated 454 of them. A 32.5 ns transient of a copy of the charge deck at 400 ps of error, run with plain ngspice on the cells that the clean-clone sign-off of commit 45d7090 extracted, took 48.6 s of CPU at tt. The buffer's input pairs, bottom and top sources, cascodes and output devices and the mirror bank's NMOS cascodes now have fewer and wider fingers at the same W and L (each input pair 4 fingers of 30 um in place of 12 of 10 um), which leaves 269 transistors in the core and 357 in all, and the same transient on the new extraction took 35.5 s. The drain of each NMOS cascode on src_n or DUM keeps its area, since two fingers share one inner drain as four did. The PMOS legs of the mirror bank keep four fingers of 18 um. With two fingers of 36 um the middle of each finger lay more than 20 um from an N-well tie (LU.a), and with three of 24 um the odd fingers left the legs' centroids 1.8 units off the centre of the array.
 
+PFD edges after a reset
+-----------------------
+
+Edges lost while the reset ended
+   The acquire bench read -0.74 at ss_cold: FB 600 ps ahead of REF pumped +21.8 uA into OUT and 600 ps behind it -22.3 uA, against -30 and +30 uA, and FB 2% fast pumped -2.3 uA over one slip at ss_cold and -9.7 uA at tt, against -50 uA (`signoff sim` of the acquire bench, extracted core). The reset path ended through its weak devices. rq rose through 1 um PMOS in series with the 2 um EN device, rd1 fell through a 1 um NMOS, and rst rose through a 2 um PMOS into about 50 um of gate. In a deck of the PFD and the drivers with the extracted pump as load, its source nodes fed by 100 uA sources and DUM and OUT held (plain ngspice, zero error, 500 MHz), rst stayed low for 1.43 ns at ss_cold and 0.97 ns at tt against overlaps of 146 and 98 ps. A latch whose input had fallen could not re-arm until rst was back high, and an edge that came before then reset its latch instead of setting it. The PFD then read a phase error of one sign as one of the other sign. The latches now take their reset from rst and from rq_latch together. rq_latch is a copy of the reset request that drives only the latches and rises once both have flipped, 0.57 ns after rst falls at ss_cold and 0.37 ns at tt in the same deck, so a latch re-arms long before rst rises. An edge that comes while rst is still low is kept, and its pulse starts when rst rises.
+
+Overlap held short by the unfinished reset
+   The same deck at a 4 ns period, where the reset path has recovered before the next edge, read overlaps of 151.8 ps at ss_cold and 155.9 ps at ss, 1.08 V, 105 C, against 146.2 and 147.2 ps at 2 ns, and 98.8 against 98.0 ps at tt. At 500 MHz the next edge at the slow corner finds rst still rising, which shortens the next reset by 6 to 9 ps, so reset_width is met at ss only while the reset path ends slowly. Across the sizings and structures tried (acquire_frequency attempts 1 to 3), the overlap of a reset path that recovers within the cycle was 1.53 to 1.59 times larger at ss, 1.08 V, 105 C than at tt. With it at 150 ps the overlap at tt is at most about 95 ps, and at 93.9 ps charge_low read 1.13 at tt against 0.80. The reset path is left as it was, apart from a 3 um EN device in the reset gate.
+
 Attempts at missed rows
 -----------------------
 
@@ -318,3 +327,11 @@ reset_width (at most 150 ps at both ends of the temperature range, every corner)
    2. Revised search with the slow overlap as a limit (infeasible): 169 ps at ss_cold.
    3. Faster reset path (release PMOS 14 um, reset driver 14 um, delay stage PMOS 10 um, reset stacks 4 um) with the rebuilt drivers: 95.1 and 100.6 ps at tt, 146.0 and 146.9 ps at ss_cold, 65.6 and 71.1 ps at ff_hot, at -40 and 105 C. Met.
 
+
+acquire_frequency (at least 0.25 of the 50 uA an ideal tri-state PFD averages over a slip at 2% of frequency error, every corner and the crossings of supply and temperature)
+   The plain deck named below is the one of "Edges lost while the reset ended": the PFD and the drivers with the extracted pump as load, 100 uA sources on its source nodes and DUM and OUT held, run with plain ngspice.
+   1. Release devices of the reset path widened (EN device of the reset gate 16 um, latch NMOS 3 um and PMOS 2 um, reset-gate PMOS on b 1.5 um, rd1 pull-down 2 um, rst pull-up 3 um), with the reset NMOS of the output gates cut from 10 to 6 um to hold the overlap (reset bench 144.8 and 148.2 ps at ss_cold): 0.10 at ss_cold and ss, 1.08 V, 105 C in the plain deck, since a pulse still waited for rst. The overlap at tt fell to 94.2 ps, and charge_low read 1.09 and charge_high 2.90 at tt with an on-time step of 8.4 ps (extracted). Not kept.
+   2. As 1 with rq_latch, and reset stacks of 5.5 um in place of the narrower output NMOS: 0.41 to 0.43 at ss_cold and ss, 1.08 V, 105 C and 0.65 at tt in the plain deck, with overlaps of 93.9 ps at tt and 148.6 ps at ss, 1.08 V, 105 C at a 4 ns period. charge_low read 1.13 and charge_high 2.70 at tt, with an on-time step of 7.2 ps (extracted). Not kept.
+   3. A delay that grows less than a gate from tt to the slow corner, so that a reset path which recovers could keep its overlap at tt. An rppd of about 1 kohm in the rd1 pull-up added 37, 48 and 40 ps at tt, ss_cold and ss, 1.08 V, 105 C, and 0.26 um channels on the rd1 pull-up added 56, 71 and 81 ps, against a factor near 1.58 for the gates. A coordinate search over the resistor's length and the delay-stage widths, with attempt 2's release, stopped with the resistor at its shortest and overlaps of 154.6, 156.3 and 102.0 ps at ss_cold, ss, 1.08 V, 105 C and tt, none under 150 ps at the slow corner. Reset stacks with the a inputs next to VSS kept the factor of 1.58 (102.0 and 161.7 ps with 8 um stacks). All in the plain deck at a 4 ns period. Not kept.
+   4. rq_latch alone, with the 3 um EN device of the reset gate and the reset path otherwise as before: 0.16 at ss_cold, 0.17 at ss, 1.08 V, 105 C and 0.61 at ss, 1.32 V, -40 C (acquire bench, `signoff sim`, extracted core), where the phase rows read 0.84, 0.85 and 1.02. Kept.
+   The row needs a reset path that recovers within the cycle at the slow corner. With the present drivers that costs charge_low at tt (attempts 1 and 2), so the row stays open at the slow corner.
