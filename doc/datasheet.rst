@@ -109,6 +109,84 @@ The currents come from run A (see Runs) at tt, with the pump, the mirror bank an
 
    Charge per cycle against phase error in both ranges, and its departure from Q(0) + Icp dt against the bound of the charge rows (run A, tt, extracted core; the model from the model bench of the same run).
 
+Detection range
+---------------
+
+The PFD compares rising edges only, and its outputs overlap for about 100 ps at tt at zero phase error (reset_width), so that no error is too small to pump. After each reset the latches re-arm from rq_latch, a copy of the reset request that rises once both latches have flipped, 0.37 ns after the reset starts at tt and 0.57 ns at ss_cold. The delayed reset itself stays low for 0.97 and 1.43 ns (run E). An edge that comes before the reset ends is kept, and its pulse starts when the reset ends, so at the slow corner a pulse that follows a long one loses part of its charge.
+
+The acquire bench runs the blocks in the high range with OUT held at 0.55 V. It prints the mean current into OUT with FB 600 ps ahead of REF and 600 ps behind it, over the five cycles after fifteen, and with FB 2% faster and 2% slower than REF, over one slip of 100 ns from zero error. The project's own rows in signoff/chasp.toml hold the phase pair to at least 0.8 of 100 uA times the error over the period, and the frequency pair to at least a quarter of the 50 uA that an ideal tri-state PFD averages over a slip.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 12 12 12 10 10 10
+
+   * - Corner
+     - FB 600 ps ahead
+     - FB 600 ps behind
+     - FB 2% fast
+     - FB 2% slow
+     - Phase ratio
+     - Frequency ratio
+     - State
+   * - tt
+     - -30.9 uA
+     - +30.5 uA
+     - -28.7 uA
+     - +29.4 uA
+     - 1.02
+     - 0.57
+     - met
+   * - ss_cold
+     - -25.8 uA
+     - +25.2 uA
+     - -8.0 uA
+     - +8.9 uA
+     - 0.84
+     - 0.16
+     - frequency open
+   * - ff_hot
+     - -32.4 uA
+     - +31.5 uA
+     - -37.8 uA
+     - +36.9 uA
+     - 1.05
+     - 0.74
+     - met
+   * - ss, 1.08 V, 105 C
+     - -26.8 uA
+     - +25.5 uA
+     - -8.3 uA
+     - +8.5 uA
+     - 0.85
+     - 0.17
+     - frequency open
+   * - ss, 1.32 V, -40 C
+     - -30.7 uA
+     - +30.7 uA
+     - -30.6 uA
+     - +30.7 uA
+     - 1.02
+     - 0.61
+     - met
+   * - ff, 1.08 V, 105 C
+     - -32.6 uA
+     - +31.5 uA
+     - -29.7 uA
+     - +28.7 uA
+     - 1.05
+     - 0.57
+     - met
+   * - ff, 1.32 V, -40 C
+     - -30.6 uA
+     - +30.7 uA
+     - -36.9 uA
+     - +37.0 uA
+     - 1.02
+     - 0.74
+     - met
+
+These figures come from run A, extracted core. The frequency rows stay open at the slow process and 1.08 V (signoff/pending). A reset path that ends sooner there lets the overlap at ss pass 150 ps, or, held under 150 ps, leaves too short an overlap at tt for charge_low (Design failures, section PFD edges after a reset).
+
 Control logic
 -------------
 
@@ -166,7 +244,7 @@ The disabled macro draws current from VDD because the feeder and the cascode-bia
    * - REF and FB stopped, either range
      - 36.85 uA
    * - REF and FB running at 500 MHz, high range
-     - 298.3 uA
+     - 310.4 uA
 
 These figures come from run D, a short ngspice deck of the top cell with chasp_ctrl as standard cells and the extracted core, averaged from 100 to 120 ns. The first figure equals the 36.85 uA that an earlier run of the circuit without the logic gave (Design failures, section Enable settling, third build). REF and FB edges still switch the input stages of the PFD and the clock buffers of the logic while EN is low, so REF and FB must be stopped for the lowest current.
 
@@ -189,7 +267,7 @@ Every row of the specification is listed below with its limit, its figures at th
      - State
    * - mismatch_high
      - at most 4%
-     - 1.07%
+     - 1.08%
      - 0.64%
      - 1.29%
      -
@@ -197,7 +275,7 @@ Every row of the specification is listed below with its limit, its figures at th
      - met
    * - mismatch_low
      - at most 4%
-     - 0.88%
+     - 0.87%
      - 0.56%
      - 1.12%
      -
@@ -208,7 +286,7 @@ Every row of the specification is listed below with its limit, its figures at th
      -
      -
      -
-     - 1.72% (worst of 20 samples)
+     - 1.92% (worst of 20 samples)
      - extracted, run A
      - met
    * - mismatch_low_mc
@@ -216,12 +294,12 @@ Every row of the specification is listed below with its limit, its figures at th
      -
      -
      -
-     - 1.71% (worst of 20 samples)
+     - 1.87% (worst of 20 samples)
      - extracted, run A
      - met
    * - mismatch_high_stretch
      - at most 2%
-     - 1.07%
+     - 1.08%
      - 0.64%
      - 1.29%
      -
@@ -229,7 +307,7 @@ Every row of the specification is listed below with its limit, its figures at th
      - met (stretch)
    * - mismatch_low_stretch
      - at most 2%
-     - 0.88%
+     - 0.87%
      - 0.56%
      - 1.12%
      -
@@ -246,32 +324,32 @@ Every row of the specification is listed below with its limit, its figures at th
    * - range_low
      - at most 10%
      - 1.45%
-     - 1.38%
+     - 1.37%
      - 5.37%
      -
      - extracted, run A
      - met
    * - charge_high
      - at most 1.0
-     - 1.95
-     - 2.30
-     - 2.81
+     - 2.03
+     - 2.47
+     - 2.90
      -
      - extracted, run A
      - open
    * - charge_low
      - at most 1.0
-     - 0.80
-     - 2.27
-     - 1.59
+     - 0.76
+     - 1.41
+     - 1.46
      -
      - extracted, run A
      - open at ss_cold and ff_hot
    * - offset
      - at most 6 ps
-     - 4.83 ps
-     - 3.69 ps
-     - 10.17 ps
+     - 4.78 ps
+     - 3.29 ps
+     - 9.50 ps
      -
      - extracted, run A
      - open at ff_hot
@@ -280,28 +358,28 @@ Every row of the specification is listed below with its limit, its figures at th
      -
      -
      -
-     - 11.48 ps (worst of 20 samples at three OUT values, 13 of 60 above 6 ps)
+     - 10.73 ps (worst of 20 samples at three OUT values, 12 of 60 above 6 ps)
      - extracted, run A
      - open
    * - offset_stretch
      - at most 3 ps
-     - 4.83 ps
-     - 3.69 ps
-     - 10.17 ps
+     - 4.78 ps
+     - 3.29 ps
+     - 9.50 ps
      -
      - extracted, run A
      - missed (stretch)
    * - reset_width
      - at most 150 ps
-     - 95.1, 100.6 ps
-     - 145.7, 146.5 ps
-     - 65.6, 71.1 ps
+     - 95.8, 101.3 ps
+     - 146.5, 147.5 ps
+     - 66.0, 71.5 ps
      -
      - schematic (PFD), run A
      - met
    * - range_settle
      - at most 20 ns
-     - 19.7 ns
+     - 15.7 ns
      - 15.7 ns
      - 17.7 ns
      -
@@ -325,7 +403,7 @@ Every row of the specification is listed below with its limit, its figures at th
      - met
    * - power
      - at most 1.0 mW
-     - 1.59 mW
+     - 1.63 mW
      -
      -
      -
@@ -333,7 +411,7 @@ Every row of the specification is listed below with its limit, its figures at th
      - open
    * - function_tt
      - at most 20%
-     - 4.18%
+     - 4.90%
      -
      -
      -
@@ -341,17 +419,17 @@ Every row of the specification is listed below with its limit, its figures at th
      - met
    * - function
      - at most 20%
-     - 4.18%
-     - 3.88%
-     - 3.97%
+     - 4.90%
+     - 3.71%
+     - 3.85%
      -
      - extracted, with the logic, run A
      - met
    * - model_charge
      - at most 5% of full scale
-     - 3.37%
-     - 2.98%
-     - 3.74%
+     - 2.83%
+     - 2.83%
+     - 4.02%
      -
      - model against extracted, run A
      - met
@@ -396,7 +474,7 @@ Every row of the specification is listed below with its limit, its figures at th
      - routed, run A
      - met
 
-The worst offset point lies at OUT 0.7 V at tt and ff_hot, and at 0.4 V at ss_cold. The power at tt splits into 0.90 mW for the PFD and drivers (1.50 pC a cycle), 0.23 mW for chasp_ctrl and its clock taps, and 0.46 mW for the mirror bank, pump and buffer. The power bench measures the logic while it still counts its hold, which bounds its share from above. A run at tt that waited out the hold read 0.16 mW for the logic. The logic and flow rows run once with no corner, and their figure stands under tt. The flow's setup slack is the worst at the slow library (1.08 V, 125 C) and its hold slack the worst at the fast library (1.32 V, -40 C), each with a 5% derate. "With the logic" means that the flow's synthesised chasp_ctrl runs at transistor level in the bench. The settle and power benches give the logic an EN of its own, which rises at 2 ns, while the blocks take EN from the start, so that they need not wait out the hold, and RANGE reaches the legs through the logic.
+The worst offset point lies at OUT 0.7 V at tt and ff_hot, and at 0.4 V at ss_cold. The power at tt splits into 0.94 mW for the PFD and drivers (1.56 pC a cycle), 0.23 mW for chasp_ctrl and its clock taps, and 0.46 mW for the mirror bank, pump and buffer. The power bench measures the logic while it still counts its hold, which bounds its share from above. A run at tt that waited out the hold read 0.16 mW for the logic. The logic and flow rows run once with no corner, and their figure stands under tt. The flow's setup slack is the worst at the slow library (1.08 V, 125 C) and its hold slack the worst at the fast library (1.32 V, -40 C), each with a 5% derate. "With the logic" means that the flow's synthesised chasp_ctrl runs at transistor level in the bench. The settle and power benches give the logic an EN of its own, which rises at 2 ns, while the blocks take EN from the start, so that they need not wait out the hold, and RANGE reaches the legs through the logic.
 
 Runs
 ----
@@ -409,17 +487,20 @@ Runs
      - Command
      - Circuit
    * - A
-     - ``bash .ci/run`` with an empty HOME on a clean clone of commit cb75364, which runs ``make test`` and in it ``signoff run`` on signoff/chasp.toml, with 20 fixed-seed mismatch samples at tt
+     - ``bash .ci/run`` with an empty HOME on a clean clone of commit e83764b, which runs ``make test`` and in it ``signoff run`` on signoff/chasp.toml, with 20 fixed-seed mismatch samples at tt
      - extracted core, chasp_ctrl as standard cells
    * - B
      - ``make lock`` (runs/model/record.md), with the model's parameters from transistor runs at tt
      - real-number model
    * - C
-     - ``signoff sim signoff/chasp.toml noise --corner CORNER --samples 0`` and ``signoff sim signoff/chasp.toml ontime --corner tt --samples 0`` on the tree of commit cb75364
+     - ``signoff sim signoff/chasp.toml noise --corner CORNER --samples 0`` on the tree of commit cb75364, whose pump, mirror bank and buffer are those of this landing, and ``signoff sim signoff/chasp.toml ontime --corner tt --samples 0`` on the tree of commit e83764b
      - pump, mirror bank and buffer extracted, switch gates held through 250 ohm (noise); extracted core without the logic (ontime)
    * - D
-     - ngspice at tt on a short deck of the top cell made from a deck that ``signoff sim`` writes, EN low, before commit cb75364
+     - ngspice at tt on a short deck of the top cell, EN low, with the cells that ``signoff sim`` wrote for the function bench on the tree of commit e83764b
      - extracted core, chasp_ctrl as standard cells
+   * - E
+     - ngspice at 500 MHz and zero phase error on a deck of chasp_pfd and chasp_drv of commit e83764b with chasp_pump as load, as extracted by ``signoff sim``, 100 uA sources on its source nodes and DUM and OUT held
+     - PFD and drivers from their schematics, pump extracted
 
 Noise estimate
 --------------
@@ -430,7 +511,7 @@ ngspice has no periodic noise analysis, and its devices are silent in transient,
 
    S_\theta = (S_{up} + S_{down}) \, \frac{t_{on}}{T_{ref}} \, \Big/ \left(\frac{I_{cp}}{2\pi}\right)^2, \qquad L = S_\theta / 2
 
-with S_up and S_down the squares of the spot noise of each side (A²/Hz), T_ref = 2 ns and the nominal Icp of the range. Inside the loop bandwidth the VCO output carries this noise multiplied by the division ratio of 25, which adds 28.0 dB. The on-times at the switch gates are 173.3 ps (up) and 203.1 ps (down) in run C, and the longer one is used for both sides.
+with S_up and S_down the squares of the spot noise of each side (A²/Hz), T_ref = 2 ns and the nominal Icp of the range. Inside the loop bandwidth the VCO output carries this noise multiplied by the division ratio of 25, which adds 28.0 dB. The on-times at the switch gates are 173.9 ps (up) and 203.3 ps (down) in run C, and the longer one is used for both sides.
 
 .. list-table::
    :header-rows: 1
@@ -476,23 +557,23 @@ The real-number SystemVerilog model in model/ holds chasp_ctrl's RTL, a PFD with
      - Reference spur at the VCO output, estimate
    * - high
      - 1% in frequency
-     - 897 ns
-     - +5.0 ps
-     - -83.4 dBc
+     - 895 ns
+     - +4.1 ps
+     - -83.1 dBc
    * - high
      - 200 ps in phase
-     - 716 ns
-     - +5.0 ps
+     - 718 ns
+     - +4.1 ps
      -
    * - low
      - 1% in frequency
-     - 5630 ns, with cycle slips
-     - -25.6 ps
-     - -78.4 dBc
+     - 5632 ns, with cycle slips
+     - -26.1 ps
+     - -78.0 dBc
    * - low
      - 200 ps in phase
      - 3416 ns
-     - -25.6 ps
+     - -26.1 ps
      -
 
 All of these figures come from the model. The lock time ends when FB - REF stays within 5 ps of its final value. The spur is estimated from the 500 MHz component of the model's control-voltage ripple in lock, which frequency-modulates an ideal VCO. The model has no noise, so the spur is an estimate only. The static error of the low range rests on the switch-edge charges and the charge shared with the source nodes, which no transistor figure checks in a closed loop.

@@ -202,7 +202,7 @@ REF loaded by the logic's clock pins
    Twelve flop clock pins on REF, about 36 fF in the kit's Liberty, would have delayed REF against FB by about 9 ps behind the 250 ohm source (an estimate from the Liberty, not simulated). REF reaches the logic through a kit buffer, and FB drives an equal buffer with no load.
 
 Range settling read closer to its limit
-   With RANGE through the logic, the settle bench counts the synchroniser's 3.1 to 3.5 ns from the pin. Run with the hold (blocks enabled by the logic, toggles from 221 ns, 5 ps step), it read 15.7 ns at tt and 17.7 ns at ff_hot (`signoff sim`, extracted core). With the blocks on EN from the start and the logic on an EN of its own, it read 19.7 ns at tt in the sign-off runs of commits cb75364 and 48bb278 (15.7 ns at ss_cold, 17.7 ns at ff_hot), and 15.7 ns at tt in one `signoff sim` run with the KLU solver. The worst case, RANGE down with FB leading, settles with a slow tail and undershoots the 2% band by about 0.01 fC a cycle, so the figure moves by two cycles with changes that small. The row is met with 0.3 ns of margin at tt.
+   With RANGE through the logic, the settle bench counts the synchroniser's 3.1 to 3.5 ns from the pin. Run with the hold (blocks enabled by the logic, toggles from 221 ns, 5 ps step), it read 15.7 ns at tt and 17.7 ns at ff_hot (`signoff sim`, extracted core). With the blocks on EN from the start and the logic on an EN of its own, it read 19.7 ns at tt in the sign-off runs of commits cb75364 and 48bb278 (15.7 ns at ss_cold, 17.7 ns at ff_hot), and 15.7 ns at tt in one `signoff sim` run with the KLU solver. The worst case, RANGE down with FB leading, settles with a slow tail and undershoots the 2% band by about 0.01 fC a cycle, so the figure moves by two cycles with changes that small. The sign-off run of commit e83764b, with the PFD's latch reset request, read 15.7 ns at tt.
 
 OUT kicked while the buffer starts
    The function bench's new figure of OUT over the enable hold read 55.7 mV at tt, 64.1 mV at ss_cold and 26.0 mV at ff_hot (`signoff sim` with the synthesised logic, extracted core), against an aim of 10 mV. A probe of the tt run (plain ngspice on a copy of its deck, 20 ps step) showed no current into OUT until the legs and the buffer were enabled, then up to 14 uA in both directions over 50 ns and a pulse of 73 uA near 60 ns. In those 50 ns the PMOS input pair's common source, which carries its well, rose from 0.53 to 1.0 V, the NMOS pair's fell from 0.60 to 0.2 V, and DUM sagged 80 mV below OUT until the buffer's bottom-source bias came up and DUM jumped back. The gates on INP couple these steps into the filter. Before the logic was added the same enable moved OUT by about +51 and -36 mV, so a longer hold cannot help. The sign-off run of commit cb75364 read 55.7, 64.1 and 26.0 mV. Tying the PMOS pair's well to VDD would remove the largest step, but that buffer read 25 ns of range_settle at tt (range_settle attempt 12). No fix has been tried yet, and the figure stands in signoff/pending.
@@ -297,6 +297,7 @@ CI run time (30 minutes on 8 cores, the aim of CI)
    2. Fewer and wider fingers in the buffer and mirror bank, a 1 ns step cap on the held runs of the currents and charge benches, the offset and reset benches at the second REF edge, the startup bench ending 300 ns after the ramp, and the function bench's errors from 200 ns: 25 minutes (1,514 s) on a clean clone of commit bf43d99, green.
    3. As 2 with the offset bench starting the PFD reset: 24 minutes (1,445 s) on a clean clone of commit c10affa, of which the spec check took 1,342 s. Met.
    4. chasp_ctrl at transistor level in the function, settle, startup and power benches, the model, logic and flow benches added. Run alone at tt with `signoff sim`, the function, settle and startup benches took 16, 26 and 22 minutes and the power bench 11. The settle and power benches then gave the logic an EN of its own so that they skip the hold (14 and 2.5 minutes), the function bench stepped 20 ps (11 minutes), the charge bench settled six cycles instead of ten (10 minutes), the startup bench ended 150 ns after the ramp with a 200 ps step (18 minutes), and chasp took the synthesised netlist of 35 cells instead of the routed one of 45. `.ci/run` on a clean clone of commit cb75364 took 38.6 minutes (2,317 s), of which the spec check took 2,141 s, green. The startup runs started about 8 minutes into the spec check and ran about 24 minutes each under full load. Open.
+   5. The acquire bench added seven runs of about 10 minutes each (three corners and four crossings of supply and temperature), which signoff dispatches after the rows before them. `.ci/run` on a clean clone of commit e83764b took 55.0 minutes (3,300 s), of which the spec check took 3,035 s, green. Open.
 
 function (at most 20% at every corner)
    1. First build: 32.7% at ss_cold.
