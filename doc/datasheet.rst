@@ -112,7 +112,7 @@ The currents come from run A (see Runs) at tt, with the pump, the mirror bank an
 Detection range
 ---------------
 
-The PFD compares rising edges only, and its outputs overlap for about 100 ps at tt at zero phase error (reset_width), so that no error is too small to pump. After each reset the latches re-arm from rq_latch, a copy of the reset request that rises once both latches have flipped, 0.37 ns after the reset starts at tt and 0.57 ns at ss_cold. The delayed reset itself stays low for 0.97 and 1.43 ns (run E). An edge that comes before the reset ends is kept, and its pulse starts when the reset ends, so at the slow corner a pulse that follows a long one loses part of its charge.
+The PFD compares rising edges only, and its outputs overlap for about 100 ps at tt at zero phase error (reset_width), so that no error is too small to pump. After each reset the latches re-arm from rq_latch, a copy of the reset request that rises as soon as one side is done, 0.37 ns after the reset starts at tt and 0.57 ns at ss_cold. The delayed reset itself stays low for 0.97 and 1.43 ns (run E). An edge that comes before the reset ends is kept, and its pulse starts when the reset ends, so at the slow corner a pulse that follows a long one loses part of its charge.
 
 The acquire bench runs the blocks in the high range with OUT held at 0.55 V. It prints the mean current into OUT with FB 600 ps ahead of REF and 600 ps behind it, over the five cycles after fifteen, and with FB 2% faster and 2% slower than REF, over one slip of 100 ns from zero error. The project's own rows in signoff/chasp.toml hold the phase pair to at least 0.8 of 100 uA times the error over the period, and the frequency pair to at least a quarter of the 50 uA that an ideal tri-state PFD averages over a slip.
 

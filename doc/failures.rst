@@ -223,7 +223,10 @@ PFD edges after a reset
 -----------------------
 
 Edges lost while the reset ended
-   The acquire bench read -0.74 at ss_cold: FB 600 ps ahead of REF pumped +21.8 uA into OUT and 600 ps behind it -22.3 uA, against -30 and +30 uA, and FB 2% fast pumped -2.3 uA over one slip at ss_cold and -9.7 uA at tt, against -50 uA (`signoff sim` of the acquire bench, extracted core). The reset path ended through its weak devices. rq rose through 1 um PMOS in series with the 2 um EN device, rd1 fell through a 1 um NMOS, and rst rose through a 2 um PMOS into about 50 um of gate. In a deck of the PFD and the drivers with the extracted pump as load, its source nodes fed by 100 uA sources and DUM and OUT held (plain ngspice, zero error, 500 MHz), rst stayed low for 1.43 ns at ss_cold and 0.97 ns at tt against overlaps of 146 and 98 ps. A latch whose input had fallen could not re-arm until rst was back high, and an edge that came before then reset its latch instead of setting it. The PFD then read a phase error of one sign as one of the other sign. The latches now take their reset from rst and from rq_latch together. rq_latch is a copy of the reset request that drives only the latches and rises once both have flipped, 0.57 ns after rst falls at ss_cold and 0.37 ns at tt in the same deck, so a latch re-arms long before rst rises. An edge that comes while rst is still low is kept, and its pulse starts when rst rises.
+   The acquire bench read -0.74 at ss_cold: FB 600 ps ahead of REF pumped +21.8 uA into OUT and 600 ps behind it -22.3 uA, against -30 and +30 uA, and FB 2% fast pumped -2.3 uA over one slip at ss_cold and -9.7 uA at tt, against -50 uA (`signoff sim` of the acquire bench, extracted core). The reset path ended through its weak devices. rq rose through 1 um PMOS in series with the 2 um EN device, rd1 fell through a 1 um NMOS, and rst rose through a 2 um PMOS into about 50 um of gate. In a deck of the PFD and the drivers with the extracted pump as load, its source nodes fed by 100 uA sources and DUM and OUT held (plain ngspice, zero error, 500 MHz), rst stayed low for 1.43 ns at ss_cold and 0.97 ns at tt against overlaps of 146 and 98 ps. A latch whose input had fallen could not re-arm until rst was back high, and an edge that came before then reset its latch instead of setting it. The PFD then read a phase error of one sign as one of the other sign. The latches now take their reset from rst and from rq_latch together. rq_latch is a copy of the reset request that drives only the latches and rises as soon as one side is done, its latch flipped or its input low, 0.57 ns after rst falls at ss_cold and 0.37 ns at tt in the same deck, so a latch re-arms long before rst rises. An edge that comes while rst is still low is kept, and its pulse starts when rst rises.
+
+Latch released just after the other had flipped
+   rq_latch is pulled up, like rq, by either input's edge gate as well as by either latch. With FB 1.2 ns ahead at ss_cold, FB has fallen before the reset, so a_dn falls as soon as DN_N rises, and in the deck above rq_latch rose only 12 ps after b_up had fallen. Had it risen first, the up latch would have been released while still set. Pulled up by b_up and b_dn alone, rq_latch rose 199 ps after b_up in the same case, but the clean-clone run of `.ci/run` on that netlist (commit ffb3309) ended SIGNOFF FAIL: at two corners the model bench's held deck stopped on a singular matrix. With one side held set and the other idle, nothing then drives rq_latch, which is the likely cause, not traced further. That change was reverted. A weak pull-up on the edge gates, which defines the level without winning the race, is the next step and has not been run. The margin stands in signoff/pending.
 
 Overlap held short by the unfinished reset
    The same deck at a 4 ns period, where the reset path has recovered before the next edge, read overlaps of 151.8 ps at ss_cold and 155.9 ps at ss, 1.08 V, 105 C, against 146.2 and 147.2 ps at 2 ns, and 98.8 against 98.0 ps at tt. At 500 MHz the next edge at the slow corner finds rst still rising, which shortens the next reset by 6 to 9 ps, so reset_width is met at ss only while the reset path ends slowly. Across the sizings and structures tried (acquire_frequency attempts 1 to 3), the overlap of a reset path that recovers within the cycle was 1.53 to 1.59 times larger at ss, 1.08 V, 105 C than at tt. With it at 150 ps the overlap at tt is at most about 95 ps, and at 93.9 ps charge_low read 1.13 at tt against 0.80. The reset path is left as it was, apart from a 3 um EN device in the reset gate.

@@ -19,7 +19,7 @@ CHASP is the phase-frequency detector and charge pump of the clock-recovery PLL 
  REF, EN, RANGE ──► chasp_ctrl (standard cells) ──► pfd_en, bias_en (mirror bank and buffer), range_out
 ```
 
-The PFD and driver widths were first searched by a particle swarm with ngspice in the loop (sizing/), after "Transistor Sizing Using Particle Swarm Optimisation" (Section IV). The recorded search under the revised limits ended infeasible, and the reset path and the drivers were then sized by hand: every driver stage is skewed so that the edge that starts a pulse is the strong one, and each steering pair makes before it breaks. The PFD's latches re-arm from their own copy of the reset request (rq_latch) once both have flipped, so an edge that comes while the delayed reset is still ending is kept, and its pulse starts when the reset ends. Every leg of the mirror bank conducts at all times through one of its two cascodes, one to the source node and one to DUM. The range switches sit at the cascode sources, so a RANGE change never steps a bias line, and only cascode drains and the steering pair load src_p and src_n. The control logic chasp_ctrl (rtl/chasp_ctrl.sv) synchronises EN and RANGE to REF, enables the legs and the buffer, releases the PFD 96 REF cycles later, applies RANGE at a falling REF edge, and cuts everything at once when EN falls.
+The PFD and driver widths were first searched by a particle swarm with ngspice in the loop (sizing/), after "Transistor Sizing Using Particle Swarm Optimisation" (Section IV). The recorded search under the revised limits ended infeasible, and the reset path and the drivers were then sized by hand: every driver stage is skewed so that the edge that starts a pulse is the strong one, and each steering pair makes before it breaks. The PFD's latches re-arm from their own copy of the reset request (rq_latch) as soon as one side is done, so an edge that comes while the delayed reset is still ending is kept, and its pulse starts when the reset ends. Every leg of the mirror bank conducts at all times through one of its two cascodes, one to the source node and one to DUM. The range switches sit at the cascode sources, so a RANGE change never steps a bias line, and only cascode drains and the steering pair load src_p and src_n. The control logic chasp_ctrl (rtl/chasp_ctrl.sv) synchronises EN and RANGE to REF, enables the legs and the buffer, releases the PFD 96 REF cycles later, applies RANGE at a falling REF edge, and cuts everything at once when EN falls.
 
 ## Ports
 
