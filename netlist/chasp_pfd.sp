@@ -92,15 +92,17 @@ xdl2_n rst rd1 VSS VSS sg13_lv_nmos w=14u l=0.13u ng=1 as=4.2p ad=4.2p ps=28.6u 
 xdl2_p rst rd1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ ends the reset only
 
 * latch reset request, rq_latch = not(a_up a_dn b_up b_dn + en_n)
-* A copy of rq that drives only the latches. It rises as soon as a latch has flipped, so a latch
-* re-arms without waiting for the delayed reset to end. The reset path itself is left alone,
-* because its release at 500 MHz sets the overlap at the slow corner.
+* A copy of rq that drives only the latches. It rises as soon as one side is done (latch flipped or
+* input low), so a latch re-arms without waiting for the delayed reset to end. The reset path itself
+* is left alone, because its release at 500 MHz sets the overlap at the slow corner.
+* Hazard: with one input already low, rq_latch can rise only about 12 ps after the other latch has
+* flipped (ss_cold, 1.2 ns lead). The a-input pull-ups also keep it driven while one side is set.
 xrl_n1 rq_latch a_up rl_s1 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ falls well before rst, so its input order does not matter
-xrl_n2 rl_s1 a_dn rl_s2 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xrl_n3 rl_s2 b_up rl_s3 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xrl_n4 rl_s3 b_dn VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xrl_n2 rl_s1 a_dn rl_s2 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ same as xrl_n1
+xrl_n3 rl_s2 b_up rl_s3 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ same as xrl_n1
+xrl_n4 rl_s3 b_dn VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ same as xrl_n1
 xrl_en_n rq_latch en_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ static, holds the latches reset while EN is low
-xrl_en_p rl_m en_n VDD VDD sg13_lv_pmos w=6u l=0.13u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u $ static
+xrl_en_p rl_m en_n VDD VDD sg13_lv_pmos w=6u l=0.13u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u $ static, wide, in series with every release device
 xrl_p1 rq_latch a_up rl_m VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ ends the latch reset only
 xrl_p2 rq_latch a_dn rl_m VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ ends the latch reset only
 xrl_p3 rq_latch b_up rl_m VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ the usual release, once the latch has flipped
