@@ -69,7 +69,7 @@ Operating conditions
      - 0.7 V
      - the current and offset rows are judged over this range
 
-The testbenches load OUT with the reference loop filter chasp_lpf (3 kohm in series with 30 pF, and 3 pF in shunt). Each pump pulse moves OUT by its charge over the 3 pF shunt capacitor, and the source nodes of the pump give back that step at reset, so about 4% of each pulse is lost with this filter. A smaller shunt capacitor loses more.
+The function and power benches load OUT with the reference loop filter chasp_lpf (3 kohm in series with 30 pF, and 3 pF in shunt). The other benches hold OUT at a fixed voltage, so their figures, the charge and offset rows among them, leave out the charge shared with the shunt capacitor. Each pump pulse moves OUT by its charge over the 3 pF shunt capacitor, and the source nodes of the pump give back that step at reset, so about 4% of each pulse is lost with this filter. A smaller shunt capacitor loses more.
 
 Current ranges
 --------------
@@ -112,7 +112,7 @@ The currents come from run A (see Runs) at tt, with the pump, the mirror bank an
 Detection range
 ---------------
 
-The PFD compares rising edges only, and its outputs overlap for about 100 ps at tt at zero phase error (reset_width), so that no error is too small to pump. After each reset the latches re-arm from rq_latch, a copy of the reset request that rises as soon as one side is done, 0.37 ns after the reset starts at tt and 0.57 ns at ss_cold. The delayed reset itself stays low for 0.97 and 1.43 ns (run E). An edge that comes before the reset ends is kept, and its pulse starts when the reset ends, so at the slow corner a pulse that follows a long one loses part of its charge.
+The PFD compares rising edges only, and its outputs overlap for about 100 ps at tt at zero phase error (reset_width), so that no error is too small to pump. After each reset the latches re-arm from rq_latch, a copy of the reset request that rises as soon as one side is done, 0.37 ns after the reset starts at tt and 0.57 ns at ss_cold. The delayed reset itself stays low for 0.97 and 1.43 ns (run E). An edge that comes before rq_latch rises is lost. At the slow corner, with FB more than about 1.3 ns ahead of REF (REF 500 MHz, high range, OUT held at 0.55 V), the next FB edge falls in that time, so the PFD pumps up as if REF led by the rest of the period: a phase error that leaves less than that time between the start of a reset and the next edge is read as an error of the other sign, and the characteristic wraps there instead of near a whole period. An edge that comes after rq_latch rises and before the reset ends is kept, and its pulse starts when the reset ends, so at the slow corner a pulse that follows a long one loses part of its charge.
 
 The acquire bench runs the blocks in the high range with OUT held at 0.55 V. It prints the mean current into OUT with FB 600 ps ahead of REF and 600 ps behind it, over the five cycles after fifteen, and with FB 2% faster and 2% slower than REF, over one slip of 100 ns from zero error. The project's own rows in signoff/chasp.toml hold the phase pair to at least 0.8 of 100 uA times the error over the period, and the frequency pair to at least a quarter of the 50 uA that an ideal tri-state PFD averages over a slip.
 
@@ -474,7 +474,7 @@ Every row of the specification is listed below with its limit, its figures at th
      - routed, run A
      - met
 
-The worst offset point lies at OUT 0.7 V at tt and ff_hot, and at 0.4 V at ss_cold. The power at tt splits into 0.94 mW for the PFD and drivers (1.56 pC a cycle), 0.23 mW for chasp_ctrl and its clock taps, and 0.46 mW for the mirror bank, pump and buffer. The power bench measures the logic while it still counts its hold, which bounds its share from above. A run at tt that waited out the hold read 0.16 mW for the logic. The logic and flow rows run once with no corner, and their figure stands under tt. The flow's setup slack is the worst at the slow library (1.08 V, 125 C) and its hold slack the worst at the fast library (1.32 V, -40 C), each with a 5% derate. "With the logic" means that the flow's synthesised chasp_ctrl runs at transistor level in the bench. The settle and power benches give the logic an EN of its own, which rises at 2 ns, while the blocks take EN from the start, so that they need not wait out the hold, and RANGE reaches the legs through the logic.
+The low-range mismatch figures (mismatch_low, mismatch_low_mc and mismatch_low_stretch) come from 50 ns steps of OUT, after which the low-range up current is still settling, so they read low. The worst offset point lies at OUT 0.7 V at tt and ff_hot, and at 0.4 V at ss_cold. The power at tt splits into 0.94 mW for the PFD and drivers (1.56 pC a cycle), 0.23 mW for chasp_ctrl and its clock taps, and 0.46 mW for the mirror bank, pump and buffer. The power bench measures the logic while it still counts its hold, which bounds its share from above. A run at tt that waited out the hold read 0.16 mW for the logic. The logic and flow rows run once with no corner, and their figure stands under tt. The flow's setup slack is the worst at the slow library (1.08 V, 125 C) and its hold slack the worst at the fast library (1.32 V, -40 C), each with a 5% derate. "With the logic" means that the flow's synthesised chasp_ctrl runs at transistor level in the bench. The settle and power benches give the logic an EN of its own, which rises at 2 ns, while the blocks take EN from the start, so that they need not wait out the hold, and RANGE reaches the legs through the logic.
 
 Runs
 ----
