@@ -201,21 +201,43 @@ def currents(rows):
 
 # settling after a RANGE edge
 
+FINAL_FROM_S = 40e-9
+FINAL_TO_S = 56e-9
+FINAL_CYCLES = 5
+
+
 def settle_time(cycles, edge):
-    """cycles: (REF edge time s, charge C) after a RANGE edge at time edge. Returns seconds."""
+    """cycles: (REF edge time s, charge C) after a RANGE pin edge at time edge. The settled charge is the
+    mean of the cycles from FINAL_FROM_S to FINAL_TO_S after the pin, which must lie within half the band
+    of it. Returns the seconds from the pin to the first cycle after which every cycle stays within
+    SETTLE_BAND of the settled charge."""
     cycles = sorted(cycle for cycle in cycles if cycle[0] > edge)
-    if len(cycles) < 4:
-        raise MeasureError("fewer than four cycles after the RANGE edge")
-    final = cycles[-1][1]
+    final_cycles = [charge for time, charge in cycles if FINAL_FROM_S <= time - edge <= FINAL_TO_S]
+    if len(final_cycles) < FINAL_CYCLES:
+        raise MeasureError(f"fewer than {FINAL_CYCLES} cycles from {FINAL_FROM_S * 1e9:g} to "
+                           f"{FINAL_TO_S * 1e9:g} ns after the RANGE edge at {edge * 1e9:g} ns")
+    final = sum(final_cycles) / len(final_cycles)
     if final == 0.0:
-        raise MeasureError("final charge per cycle is zero")
+        raise MeasureError("settled charge per cycle is zero")
+    if any(abs(charge - final) > SETTLE_BAND / 2 * abs(final) for charge in final_cycles):
+        raise MeasureError("charge per cycle still moving in the window of its settled value")
     last_out = -1
-    for index, (_, charge) in enumerate(cycles):
+    for index, (time, charge) in enumerate(cycles):
+        if time - edge > FINAL_TO_S:
+            break
         if abs(charge - final) > SETTLE_BAND * abs(final):
             last_out = index
-    if last_out >= len(cycles) - 2:
-        raise MeasureError("charge per cycle still moving at the end of the window")
     return cycles[last_out + 1][0] - edge
+
+
+def settle_figures(edges, cycles):
+    """edges: RANGE pin times, up first; cycles: (REF edge time, charge). Each cycle belongs to the
+    latest pin edge before it. Returns the worst and each direction's settling time in ns."""
+    if len(edges) != 2 or edges[1] <= edges[0]:
+        raise MeasureError("expected two RANGE edges, up and then down")
+    up = settle_time([cycle for cycle in cycles if cycle[0] < edges[1]], edges[0])
+    down = settle_time(cycles, edges[1])
+    return {"time_ns": max(up, down) * 1e9, "time_to_high_ns": up * 1e9, "time_to_low_ns": down * 1e9}
 
 
 # mean pump current at large phase and frequency errors
@@ -340,16 +362,7 @@ def figures(bench, text):
         lag = offset_lag_ps(samples(text, "charge", 2))
         return {"spo_ps": abs(lag), "lag_at_zero_ps": lag}
     if bench == "settle":
-        worst = 0.0
-        edges = samples(text, "edge", 2)
-        rows = samples(text, "cycle", 3)
-        for case, edge in edges:
-            cycles = [(time, charge) for c, time, charge in rows if c == case]
-            later = [edge_time for c, edge_time in edges if c == case and edge_time > edge]
-            if later:
-                cycles = [cycle for cycle in cycles if cycle[0] < min(later)]
-            worst = max(worst, settle_time(cycles, edge))
-        return {"time_ns": worst * 1e9}
+        return settle_figures([edge for (edge,) in samples(text, "edge", 1)], samples(text, "cycle", 2))
     if bench == "function":
         hold_ns, excursion_mv = enable_hold(samples(text, "hold", 7))
         return {"charge_error_pct": function_error_pct(samples(text, "block", 3)),

@@ -242,11 +242,11 @@ The disabled macro draws current from VDD because the feeder and the cascode-bia
    * - Condition, EN low, tt, OUT 0.55 V
      - Supply current, IREF excluded
    * - REF and FB stopped, either range
-     - 36.85 uA
+     - 81.9 uA
    * - REF and FB running at 500 MHz, high range
-     - 310.4 uA
+     - 355.4 uA
 
-These figures come from run D, a short ngspice deck of the top cell with chasp_ctrl as standard cells and the extracted core, averaged from 100 to 120 ns. The first figure equals the 36.85 uA that an earlier run of the circuit without the logic gave (Design failures, section Enable settling, third build). REF and FB edges still switch the input stages of the PFD and the clock buffers of the logic while EN is low, so REF and FB must be stopped for the lowest current.
+These figures come from run D, a short ngspice deck of the top cell with chasp_ctrl as standard cells and the extracted core, averaged from 100 to 120 ns. Both are 45 uA above the build before (36.85 and 310.4 uA): the cascode-bias branches of the mirror bank, which keep running with EN low, now carry four times their former current, so that the bias lines recover from a RANGE edge within range_settle. REF and FB edges still switch the input stages of the PFD and the clock buffers of the logic while EN is low, so REF and FB must be stopped for the lowest current.
 
 Specification rows
 ------------------
@@ -598,7 +598,7 @@ The pump, the mirror bank and the buffer are drawn by layout/draw.py and signed 
      - 88 by 74 um
      - steering switches and the 7.7 pF DUM decap
    * - chasp_mirror
-     - 119 by 282 um
+     - 110 by 302 um
      - common-centroid legs with dummies, cascode-bias decaps
    * - chasp_buf
      - 88 by 286 um

@@ -200,10 +200,15 @@ The plan was reviewed against the specification before design work began, with c
    * - L7
      - With EN low and REF and FB running, the PFD's input stages and the logic's clock still switch, and the macro draws about 300 uA at tt.
      - low
-     - None. The datasheet gives the disabled current with the clocks stopped (36.85 uA) and running.
+     - None. The datasheet gives the disabled current with the clocks stopped (81.9 uA) and running.
      - the datasheet's power-down figures
    * - P1
      - Edges within 1.2 ns of a reset's end at ss_cold were lost, so large phase and frequency errors pumped the wrong way.
      - high
      - Latches re-arm from rq_latch, a copy of the reset request.
      - acquire rows
+   * - S1
+     - A RANGE edge with one side pulsing stepped the buffer's load; DUM recovered over 15 ns, so the charge settled in 34 ns (ss, 1.08 V, 105 C).
+     - high
+     - Output twice as wide, 2.0 pF, 2.1 kohm; cascode bias 20 uA.
+     - range_settle_states rows

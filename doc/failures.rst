@@ -231,6 +231,18 @@ Latch released just after the other had flipped
 Overlap held short by the unfinished reset
    The same deck at a 4 ns period, where the reset path has recovered before the next edge, read overlaps of 151.8 ps at ss_cold and 155.9 ps at ss, 1.08 V, 105 C, against 146.2 and 147.2 ps at 2 ns, and 98.8 against 98.0 ps at tt. At 500 MHz the next edge at the slow corner finds rst still rising, which shortens the next reset by 6 to 9 ps, so reset_width is met at ss only while the reset path ends slowly. Across the sizings and structures tried (acquire_frequency attempts 1 to 3), the overlap of a reset path that recovers within the cycle was 1.53 to 1.59 times larger at ss, 1.08 V, 105 C than at tt. With it at 150 ps the overlap at tt is at most about 95 ps, and at 93.9 ps charge_low read 1.13 at tt against 0.80. The reset path is left as it was, apart from a 3 um EN device in the reset gate.
 
+Range settling with the pump pulsing
+------------------------------------
+
+Buffer load step at a RANGE edge
+   With FB 1.0 ns ahead of REF at ss, 1.08 V, 105 C and OUT held at 0.4 V, the charge per cycle after RANGE fell from high to low was still 6% off its settled value 18 ns after the pin, and came within 2% only 33.7 ns after it (settle bench through chasp_ctrl, `signoff sim`, extracted core). FB 0.3 ns ahead at ff_hot, OUT 0.4 V, read 22.8 ns from the legs' RANGE input (settle_states deck, extracted). The pulses of one side leave a mean current in DUM that scales with the range: with the down side on for 0.73 ns a cycle, the buffer sinks about 36 uA in the high range and 9 uA in the low range, so the RANGE edge steps its load by about 27 uA. In a plain ngspice copy of the deck without the logic (schematic buffer, extracted mirror bank and pump), DUM then moved by about 6 mV and came back with a time constant near 15 ns, the inverse of the buffer's crossover there (8.7 to 13 MHz over OUT, where its weak-inversion input pairs are slowest), and each pulse's charge followed at about 1% per mV. The settle bench had held OUT at 0.55 V only, where both input pairs conduct, run the three corners only, and taken its last cycle, still on the tail, as the final value.
+
+Faster buffer and stiffer cascode bias
+   The buffer's output devices are twice as wide (about 240 uA idle), which halves DUM's step for a given load step and raises the output pole, and the Miller capacitors are 2.0 pF with 2.1 kohm. The cascode-bias branches of the mirror bank run at 20 uA instead of 5 uA with devices four times as wide, since with the new buffer alone the extracted settle_states deck still read 22.8 ns at ss, 1.08 V, 105 C, OUT 0.4 V, FB 1.0 ns ahead, where vbnc and the charge per cycle kept a hump near 20 ns after the edge; with both it read 12.8 ns. Extracted, the buffer bench reads a worst margin of 67.9 degrees (ff_hot), 73.8 at ss_cold, OUT 0.4 V, and 75.9 and 68.3 degrees at ss and ff, 1.32 V, -40 C. The disabled macro draws 81.9 uA at tt (run D of the datasheet) instead of 36.85 uA, since the cascode-bias branches keep running with EN low.
+
+Singular matrix in the model bench's held deck
+   With the new buffer drawn, the held deck of the model bench reported a singular matrix at the Miller node comp_p of the drawn buffer during its ac run at ff_hot, which voids the run, although the schematic buffer in the same deck did not. The ac run holds DUM with a source through 1 mohm. The deck now carries 1 Tohm from every node to ground (rshunt), after which the warning is gone and the filter and source-node figures of a plain ngspice run of that deck agree with the run before (the real part of the filter's impedance at 1 kHz, which no figure uses, moves from 2294 to 2552 ohm). The PFD change that released rq_latch by the latches alone (section PFD edges after a reset) had been voided by the same report, at comp_n, at two corners.
+
 Attempts at missed rows
 -----------------------
 
@@ -325,6 +337,13 @@ range_settle (at most 20 ns, every corner; 17 ns at tt in the first build)
    13. The same with the NMOS input pair at half its area: 19 ns at tt, 29 ns at ss_cold and 27 ns at ff_hot, extracted, where the error overshoots at ss_cold and decays slowly at ff_hot with the buffer's gain at 55 to 57 dB. Not kept.
    14. The NMOS input pair at half its area alone: 15 ns at tt on the schematic, but 25 ns at tt and 29 ns at ss_cold extracted, since the drawn wiring adds about 120 fF between INN and INP. Not kept.
    15. Short, wide input pairs: 31 ns at tt extracted, with more overshoot. Not kept.
+   The attempts below answer the settle_states rows (OUT 0.4 to 0.7 V, FB 0.3 ns behind REF and 0.3 and 1.0 ns ahead, the corners and the crossings of supply and temperature, at most 16 ns from the legs' RANGE input). Before them, with the buffer of attempt 10, the extracted deck read 30.8 ns at ss, 1.08 V, 105 C, OUT 0.4 V, FB 1.0 ns ahead, and 22.8 ns at ff_hot, OUT 0.4 V, FB 0.3 ns ahead. Figures on the schematic come from a plain ngspice copy of the deck without the logic, with the schematic buffer and the extracted mirror bank and pump; extracted ones from `signoff sim` of the settle_states and buffer benches.
+   16. Miller capacitors of 1.45 pF with 6.4 kohm: buffer margin 37 to 51 degrees at tt and ff_hot (schematic). Not kept.
+   17. Miller capacitors of 1.45 pF alone: margin 48 to 56 degrees. With 2.0 pF alone, 63 to 71 degrees, and the zero resistors halved alone, 61 to 68 degrees (schematic, tt and ff_hot). Not kept.
+   18. Output devices twice as wide (idle about 240 uA) with 1.7 pF: 22.8 ns at ss, 1.08 V, 105 C, OUT 0.4 V, FB 1.0 ns ahead, and 6.8 ns at 0.7 V (extracted). Not kept.
+   19. As 18 with the cascode-bias branches at 20 uA: 10.8 and 8.8 ns there, but 16.8 ns with FB 0.3 ns ahead and 22.8 ns with FB 0.3 ns behind at OUT 0.4 V, and a margin of 51.1 degrees at ss_cold, OUT 0.4 V, where the weak-inversion pairs are fastest (extracted). Not kept.
+   20. As 19 with 2.0 pF: margin 55.4 degrees at ss_cold, OUT 0.4 V, extracted, and 39.8 to 46.7 degrees at ss, 1.32 V, -40 C. Not kept.
+   21. As 20 with 2.1 kohm in place of 3.2 kohm: margin 67.9 degrees or more at the corners and at ss and ff, 1.32 V, -40 C, extracted; 12.8 and 10.8 ns at ss, 1.08 V, 105 C, OUT 0.4 and 0.7 V, FB 1.0 ns ahead, 10.8 ns at ff_hot, OUT 0.4 V, FB 0.3 ns ahead, but 18.8 ns at ff, 1.32 V, -40 C there, where each cycle carries 5.9 fC and the band is 0.12 fC. Kept.
 
 reset_width (at most 150 ps at both ends of the temperature range, every corner)
    1. First build: 170 ps at ss_cold.

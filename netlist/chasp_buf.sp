@@ -44,7 +44,7 @@ xstart_fold VDD start bias_fold VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p p
 * class-AB bias, replicas of the output and floating devices
 xabn_leg ab_n IBUF VDD VDD sg13_lv_pmos w=3.75u l=2u as=1.28p ad=1.28p ps=8.18u pd=8.18u $ 5 uA
 xabn_float ab_n ab_n rep_n VSS sg13_lv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.7u pd=10.7u $ replica of the floating nmos at half its current
-xabn_out rep_n rep_n VSS VSS sg13_lv_nmos w=1.05u l=0.5u as=0.357p ad=0.357p ps=2.78u pd=2.78u $ replica at a thirteenth of the output width, for about 120 uA idle with the output in five fingers
+xabn_out rep_n rep_n VSS VSS sg13_lv_nmos w=1.05u l=0.5u as=0.357p ad=0.357p ps=2.78u pd=2.78u $ replica at a 26th of the output width, for about 240 uA idle with the output in ten fingers
 xabp_out rep_p rep_p VDD VDD sg13_lv_pmos w=5.25u l=0.5u as=1.785p ad=1.785p ps=11.18u pd=11.18u $ same ratio as the nmos replica
 xabp_float ab_p ab_p rep_p VDD sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.7u pd=20.7u $ replica of the floating pmos at half its current
 xabp_leg ab_p bias_n VSS VSS sg13_lv_nmos w=1.25u l=2u as=0.425p ad=0.425p ps=3.18u pd=3.18u $ 2.5 uA
@@ -76,12 +76,12 @@ xfold_n1 fold_n1 bias_fold VSS VSS sg13_lv_nmos w=100u l=5u ng=4 as=26.5p ad=19p
 xfold_n2 fold_n2 bias_fold VSS VSS sg13_lv_nmos w=100u l=5u ng=4 as=26.5p ad=19p ps=152.12u pd=101.52u $ 25 uA, 500 um2 for offset, short enough to leave the cascode its headroom at ff_hot
 
 * class-AB output
-xout_p OUT gate_p VDD VDD sg13_lv_pmos w=67.5u l=0.5u ng=5 as=14.85p ad=14.85p ps=83.2u pd=83.2u $ about 120 uA idle, whose gm sets the output pole against the dum decap
-xout_n OUT gate_n VSS VSS sg13_lv_nmos w=13.5u l=0.5u ng=1 as=4.59p ad=4.59p ps=27.68u pd=27.68u $ about 120 uA idle, sinks the 120 uA of a held pump
+xout_p OUT gate_p VDD VDD sg13_lv_pmos w=135u l=0.5u ng=10 as=29.7p ad=29.7p ps=166.4u pd=166.4u $ about 240 uA idle: its gm sets the output pole against the dum decap, and the dum step when the pump's mean current moves
+xout_n OUT gate_n VSS VSS sg13_lv_nmos w=27u l=0.5u ng=2 as=9.18p ad=5.13p ps=55.36u pd=27.76u $ about 240 uA idle, same density as the pmos output
 
 * miller compensation
-xcomp_p OUT comp_p cap_cmim w=44u l=44u $ 2.9 pF, for a crossover above 20 MHz below the output pole of the 120 uA idle
-xzero_p comp_p gate_p VSS rppd w=1u l=12u $ about 3.2 kohm, puts the zero near the output pole and above the crossover, so dum has no slow tail
-xcomp_n OUT comp_n cap_cmim w=44u l=44u $ 2.9 pF
-xzero_n comp_n gate_n VSS rppd w=1u l=12u $ about 3.2 kohm
+xcomp_p OUT comp_p cap_cmim w=36.8u l=36.8u $ about 2.0 pF, a crossover near 18 MHz at ss, 1.08 V, 105 C, where the weak-inversion pairs are slowest, so dum recovers within range_settle
+xzero_p comp_p gate_p VSS rppd w=1u l=8u $ about 2.1 kohm, zero above the crossover; 3.2 kohm left 55 degrees at ss_cold, OUT 0.4 V, where the pairs are fastest
+xcomp_n OUT comp_n cap_cmim w=36.8u l=36.8u $ about 2.0 pF
+xzero_n comp_n gate_n VSS rppd w=1u l=8u $ about 2.1 kohm
 .ends chasp_buf

@@ -184,24 +184,79 @@ def test_missing_down_sample_fails():
 
 # settling
 
+def decay(edge, settled, step, tau, count=45):
+    """Charge per cycle after a RANGE edge: REF edges every 2 ns from 1 ns after it."""
+    return [(edge + 1e-9 + 2e-9 * k, settled * (1 + step * math.exp(-(2e-9 * k) / tau))) for k in range(count)]
+
+
 def test_settle_known_answer():
-    # charge steps at 20 ns and decays with 2 ns, REF edges every 2 ns from 21 ns
-    tau = 2e-9
-    cycles = [(21e-9 + 2e-9 * k, 30 * FC * (1 - 0.5 * math.exp(-(2e-9 * k) / tau))) for k in range(30)]
-    # 0.5 exp(-t/tau) < 0.02 from t = tau ln 25 = 6.44 ns, so the cycle at 21 + 8 ns is the first inside
+    # charge steps at 20 ns and decays with 2 ns; 0.5 exp(-t/tau) < 0.02 from t = tau ln 25 = 6.44 ns,
+    # so the cycle at 21 + 8 ns is the first that stays inside
+    cycles = decay(20e-9, 30 * FC, -0.5, 2e-9)
     assert measure.settle_time(cycles, 20e-9) == pytest.approx(9e-9)
     assert measure.settle_time(list(reversed(cycles)), 20e-9) == pytest.approx(9e-9)
 
 
 def test_settle_downward_step():
-    cycles = [(21e-9 + 2e-9 * k, 30 * FC * (1 + 3.0 * (k < 5))) for k in range(20)]
+    cycles = [(21e-9 + 2e-9 * k, 30 * FC * (1 + 3.0 * (k < 5))) for k in range(45)]
+    assert measure.settle_time(cycles, 20e-9) == pytest.approx(11e-9)
+
+
+def test_settle_takes_the_settled_mean_not_the_last_cycle():
+    # 5% high for five cycles, 1.9% low for five, then 15 fC with a +-0.9% ripple from 61 ns that ends high:
+    # against the mean of 40 to 56 ns after the edge (15 fC) the low cycles are inside, against the last
+    # cycle they are not
+    def charge(k):
+        if k < 5:
+            return 15 * FC * 1.05
+        if k < 10:
+            return 15 * FC * (1 - 0.019)
+        if k < 20:
+            return 15 * FC
+        return 15 * FC * (1 + 0.009 * (1 if k % 2 == 0 else -1))
+    cycles = [(21e-9 + 2e-9 * k, charge(k)) for k in range(31)]
     assert measure.settle_time(cycles, 20e-9) == pytest.approx(11e-9)
 
 
 def test_settle_still_moving_fails():
-    cycles = [(21e-9 + 2e-9 * k, 30 * FC * (1 + 0.1 * k)) for k in range(10)]
+    cycles = [(21e-9 + 2e-9 * k, 30 * FC * (1 + 0.01 * k)) for k in range(45)]
     with pytest.raises(MeasureError):
         measure.settle_time(cycles, 20e-9)
+
+
+def test_settle_too_short_fails():
+    with pytest.raises(MeasureError):
+        measure.settle_time(decay(20e-9, 30 * FC, -0.5, 2e-9, count=22), 20e-9)
+
+
+def settle_log(first_tau, second_tau):
+    edges = (30e-9, 120e-9)
+    lines = [f"edge {edge:g}" for edge in edges]
+    for edge, tau in zip(edges, (first_tau, second_tau)):
+        lines += [f"cycle {time:g} {charge:g}" for time, charge in decay(edge, 15 * FC, 0.5, tau, count=44)]
+    return "\n".join(lines) + "\n"
+
+
+def test_settle_figures_each_direction_and_the_worst():
+    # 0.5 exp(-t/tau) < 0.02 from 6.44 ns at 2 ns (cycle at 9 ns) and 12.9 ns at 4 ns (cycle at 15 ns)
+    slow_down = measure.figures("settle", settle_log(2e-9, 4e-9))
+    assert slow_down["time_to_high_ns"] == pytest.approx(9.0)
+    assert slow_down["time_to_low_ns"] == pytest.approx(15.0)
+    assert slow_down["time_ns"] == pytest.approx(15.0)
+    slow_up = measure.figures("settle", settle_log(4e-9, 2e-9))
+    assert slow_up["time_to_high_ns"] == pytest.approx(15.0)
+    assert slow_up["time_to_low_ns"] == pytest.approx(9.0)
+    assert slow_up["time_ns"] == pytest.approx(15.0)
+
+
+def test_settle_figures_garbled_or_missing_fails():
+    text = settle_log(2e-9, 4e-9)
+    with pytest.raises(MeasureError):
+        measure.figures("settle", text.replace("edge 1.2e-07\n", ""))
+    with pytest.raises(MeasureError):
+        measure.figures("settle", text.replace("cycle 1.21e-07", "cycle abc"))
+    with pytest.raises(MeasureError):
+        measure.figures("settle", "\n".join(line for line in text.splitlines() if not line.startswith("cycle")))
 
 
 # function and reset

@@ -74,7 +74,7 @@ The project's own rows in signoff/chasp.toml hold the mean pump current with FB 
 
 The low-range mismatch figures (mismatch_low and mismatch_low_mc) come from 50 ns steps of OUT, after which the low-range up current is still settling, so they read low. The worst offset point lies at OUT 0.7 V at tt and ff_hot, and at 0.4 V at ss_cold. The power at tt splits into 0.94 mW for the PFD and drivers (1.56 pC a cycle), 0.23 mW for the logic and its clock taps while it counts its hold, and 0.46 mW for the mirror bank, pump and buffer. RANGE reaches the legs 3.2, 3.5 and 3.1 ns after the pin at tt, ss_cold and ff_hot, and range_settle counts from the pin. After the logic enables the legs, they come within 2% of their final current and DUM within 1 mV of OUT in 98, 128 and 68 ns (enable_settle_ns of the function bench, no row), inside the 192 ns hold (hold_ns). While the buffer starts, OUT moves by 55.7, 64.1 and 26.0 mV (out_excursion_mv), against an aim of 10 mV, which stands open in signoff/pending. The planted faults of the circuit (a cascode bias on the wrong line, a reset delay chain with four times its load, RANGE without its synchroniser) are each caught by their row, and the layout fault by the drawn core's LVS.
 
-The drawn core signs off on its own (signoff/chasp_core.toml, SIGNOFF PASS): zero DRC errors and an LVS match for each cell, and the drawn buffer's phase margin is 74.7 degrees with the drawn mirror bank and pump as its bias and load. The cells measure 88 by 74 um (pump with its 7.7 pF DUM decap), 119 by 282 um (mirror bank) and 88 by 286 um (buffer). The nearest N+ area lies 18.0 um from a substrate tie (2.0 um of margin on LU.b), and the tightest wide-metal spacing keeps 0.45 um of margin (M1.e). The whole of `.ci/run` on the clean clone of commit e83764b ended SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the circuit, with every planted fault caught, in 55.0 minutes (3,300 s) on 8 cores, of which the spec check of the circuit took 3,035 s. This misses the aim of 30 minutes, which stands in signoff/pending.
+The drawn core signs off on its own (signoff/chasp_core.toml, SIGNOFF PASS): zero DRC errors and an LVS match for each cell, and the drawn buffer's phase margin is 74.7 degrees with the drawn mirror bank and pump as its bias and load. The cells measure 88 by 74 um (pump with its 7.7 pF DUM decap), 110 by 302 um (mirror bank) and 88 by 286 um (buffer). The nearest N+ area lies 18.0 um from a substrate tie (2.0 um of margin on LU.b), and the tightest wide-metal spacing keeps 0.45 um of margin (M1.e). The whole of `.ci/run` on the clean clone of commit e83764b ended SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the circuit, with every planted fault caught, in 55.0 minutes (3,300 s) on 8 cores, of which the spec check of the circuit took 3,035 s. This misses the aim of 30 minutes, which stands in signoff/pending.
 
 ## Use
 
