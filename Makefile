@@ -3,7 +3,7 @@ KLAYOUT_PY ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 CONFIG = signoff/chasp.toml
 CORE = signoff/chasp_core.toml
-BENCHES = currents charge offset reset settle buffer power startup function acquire
+BENCHES = currents charge offset reset settle settle_states buffer power startup function acquire
 
 .PHONY: all benches deps test unit layout margins signoff sizing widths crossings flow ctrl-netlist ctrl-build plots lock
 
