@@ -74,7 +74,7 @@ The function and power benches load OUT with the reference loop filter chasp_lpf
 Current ranges
 --------------
 
-The high range serves fast acquisition and the low range the low-jitter loop bandwidth. Both ranges use the same legs. The range switches sit at the cascode sources, so a RANGE change steps no bias line, and an unused leg is steered to DUM instead of being turned off.
+The high range serves fast acquisition and the low range the low-jitter loop bandwidth. Both ranges use the same legs. The range switches sit at the cascode sources, so a RANGE change cuts no bias line, and an unused leg is steered to DUM instead of being turned off.
 
 .. list-table::
    :header-rows: 1
@@ -89,15 +89,15 @@ The high range serves fast acquisition and the low range the low-jitter loop ban
    * - high
      - 1
      - 100 uA
-     - 100.59 uA
-     - 101.51 uA
-     - 101.0 uA
+     - 101.26 uA
+     - 101.77 uA
+     - 101.5 uA
    * - low
      - 0
      - 25 uA
-     - 25.19 uA
-     - 25.36 uA
-     - 25.27 uA
+     - 25.32 uA
+     - 25.48 uA
+     - 25.39 uA
 
 The currents come from run A (see Runs) at tt, with the pump, the mirror bank and the buffer extracted. Icp is the mean of the up and down currents that the charge bench measures in the same deck.
 
@@ -108,6 +108,44 @@ The currents come from run A (see Runs) at tt, with the pump, the mirror bank an
 .. figure:: plot_charge.png
 
    Charge per cycle against phase error in both ranges, and its departure from Q(0) + Icp dt against the bound of the charge rows (run A, tt, extracted core; the model from the model bench of the same run).
+
+Range settling
+--------------
+
+A RANGE edge moves three legs of each side between the pump and DUM. With one side pulsing, the mean current that the pulses leave in DUM scales with the range, so the buffer's load steps with the edge (about 27 uA with FB 1.0 ns ahead at the slow corner), and the charge per cycle follows DUM until the buffer has recovered.
+
+The settle bench runs the blocks with chasp_ctrl as standard cells, OUT held at 0.55 V and FB 0.3 ns ahead of REF, so that the down side pulses, both through 250 ohm with 30 ps edges. The RANGE pin rises 300 ps after a rising REF edge and falls 60 ns later. range_settle is the time from the pin until the charge of every 2 ns cycle stays within 2% of the mean of the cycles 40 to 56 ns after it, the worse of the two directions, and it includes the logic's latency (range_latency_ns, 3.1 to 3.5 ns). The settle_states bench steps RANGE at the legs' input, where the logic's flop would, 0.2 ns after a falling REF edge, with OUT held at 0.4, 0.55 and 0.7 V and FB 0.3 ns behind REF (the up side pulsing) or 0.3 and 1.0 ns ahead (the down side). Its rows allow 16 ns, which leaves 4 ns of the 20 to the logic, at the three corners and at both crossings of supply and temperature for the slow and fast process.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 52
+
+   * - Condition
+     - Worst
+     - Case and state
+   * - tt
+     - 14.8 ns
+     - OUT 0.4 and 0.55 V, FB 0.3 ns ahead; met
+   * - ss_cold
+     - 14.8 ns
+     - OUT 0.4 V, FB 0.3 ns ahead; met
+   * - ff_hot
+     - 12.8 ns
+     - OUT 0.55 and 0.7 V, FB 0.3 ns behind; met
+   * - ss, 1.08 V, 105 C
+     - 22.8 ns
+     - OUT 0.7 V, FB 0.3 ns ahead, a tail of about 2% over some 20 ns; open (14.8 ns or less in every other case)
+   * - ff, 1.08 V, 105 C
+     - 12.8 ns
+     - OUT 0.55 and 0.7 V; met
+   * - ss, 1.32 V, -40 C
+     - 18.8 ns
+     - OUT 0.4 and 0.55 V, FB 0.3 ns ahead, ringing with a period near 12 ns; open (14.8 ns or less with FB 1.0 ns ahead or 0.3 ns behind)
+   * - ff, 1.32 V, -40 C
+     - 18.8 ns
+     - OUT 0.4 V, FB 0.3 ns ahead (16.8 ns at 0.55 and 0.7 V); open (14.8 ns or less in the other states)
+
+These figures come from the settle_states deck in run A, the blocks without the logic, the pump, mirror bank and buffer extracted. With FB 0.3 ns ahead a low-range cycle carries only 6 to 8 fC, so the 2% band is 0.12 to 0.16 fC, about 1 mV of DUM against OUT on the source nodes.
 
 Detection range
 ---------------
@@ -129,58 +167,58 @@ The acquire bench runs the blocks in the high range with OUT held at 0.55 V. It 
      - Frequency ratio
      - State
    * - tt
-     - -30.9 uA
-     - +30.5 uA
+     - -31.0 uA
+     - +30.7 uA
      - -28.7 uA
-     - +29.4 uA
+     - +29.7 uA
      - 1.02
      - 0.57
      - met
    * - ss_cold
-     - -25.8 uA
-     - +25.2 uA
-     - -8.0 uA
-     - +8.9 uA
-     - 0.84
+     - -25.9 uA
+     - +25.6 uA
+     - -7.9 uA
+     - +9.1 uA
+     - 0.85
      - 0.16
      - frequency open
    * - ff_hot
      - -32.4 uA
-     - +31.5 uA
-     - -37.8 uA
-     - +36.9 uA
+     - +31.6 uA
+     - -37.9 uA
+     - +37.1 uA
      - 1.05
      - 0.74
      - met
    * - ss, 1.08 V, 105 C
      - -26.8 uA
-     - +25.5 uA
-     - -8.3 uA
-     - +8.5 uA
-     - 0.85
-     - 0.17
+     - +25.7 uA
+     - -8.2 uA
+     - +8.6 uA
+     - 0.86
+     - 0.16
      - frequency open
    * - ss, 1.32 V, -40 C
+     - -30.8 uA
+     - +31.1 uA
      - -30.7 uA
-     - +30.7 uA
-     - -30.6 uA
-     - +30.7 uA
-     - 1.02
+     - +31.1 uA
+     - 1.03
      - 0.61
      - met
    * - ff, 1.08 V, 105 C
      - -32.6 uA
-     - +31.5 uA
-     - -29.7 uA
-     - +28.7 uA
+     - +31.6 uA
+     - -29.8 uA
+     - +28.8 uA
      - 1.05
-     - 0.57
+     - 0.58
      - met
    * - ff, 1.32 V, -40 C
      - -30.6 uA
-     - +30.7 uA
+     - +31.0 uA
      - -36.9 uA
-     - +37.0 uA
+     - +37.3 uA
      - 1.02
      - 0.74
      - met
@@ -207,7 +245,7 @@ chasp_ctrl is synthesised from rtl/chasp_ctrl.sv into the kit's standard cells, 
 
 EN low clears every flop of chasp_ctrl asynchronously, so BIAS_EN, PFD_EN and RANGE_OUT fall at once without a REF edge. The PFD is then held in reset, the legs are cut from the pump and the buffer is off, while RANGE_OUT rests at the low range. EN must be low while the supply ramps for the hold to apply. With EN high during the ramp the flops power up in any state, and the hold may be shorter, although the startup row holds DUM and the legs from such a ramp.
 
-The enable hold keeps the PFD in reset while the legs and DUM settle after BIAS_EN. Pulses pumped before then lose charge (about 10% in the first cycles after a 32 ns hold), and DUM away from OUT shares charge through the source nodes. In run A the legs came within 2% of their final current and DUM within 1 mV of OUT 98, 128 and 68 ns after BIAS_EN at tt, ss_cold and ff_hot. The hold of 96 cycles (192 ns) covers the slow-corner figure with 50% margin. It was set from the figure of an earlier build (126 ns at ss_cold, times 1.25 is 158 ns).
+The enable hold keeps the PFD in reset while the legs and DUM settle after BIAS_EN. Pulses pumped before then lose charge (about 10% in the first cycles after a 32 ns hold), and DUM away from OUT shares charge through the source nodes. In run A the legs came within 2% of their final current and DUM within 1 mV of OUT 92, 120 and 70 ns after BIAS_EN at tt, ss_cold and ff_hot. The hold of 96 cycles (192 ns) covers the slow-corner figure with 50% margin. It was set from the figure of an earlier build (126 ns at ss_cold, times 1.25 is 158 ns).
 
 RANGE_OUT changes half a REF cycle away from the pump pulses, which start at rising REF edges. That leaves about 0.6 ns for a metastable first stage to resolve. A RANGE change reaches the range switches 0.5 to 1.5 REF cycles after it, and the current then settles within 2% in the time of the range_settle row. Since both stages are clocked by REF, a RANGE change made while REF is stopped waits for the first falling REF edge after REF restarts.
 
@@ -223,11 +261,11 @@ Enable timing and power-down current
    * - EN rises to BIAS_EN
      - 2 to 4 ns
    * - BIAS_EN to legs within 2% and DUM within 1 mV of OUT
-     - 98 ns (tt), 128 ns (ss_cold), 68 ns (ff_hot), run A
+     - 92 ns (tt), 120 ns (ss_cold), 70 ns (ff_hot), run A
    * - EN rises to PFD_EN
      - 194 to 196 ns (hold_ns of run A: 191.6 ns from BIAS_EN)
    * - OUT excursion from EN to the end of the hold
-     - 55.7 mV (tt), 64.1 mV (ss_cold), 26.0 mV (ff_hot), run A, against an aim of 10 mV
+     - 58.9 mV (tt), 67.9 mV (ss_cold), 32.4 mV (ff_hot), run A, against an aim of 10 mV
    * - EN falls to PFD reset, legs and buffer off
      - no REF edge needed
    * - RANGE change to RANGE_OUT
@@ -267,16 +305,16 @@ Every row of the specification is listed below with its limit, its figures at th
      - State
    * - mismatch_high
      - at most 4%
-     - 1.08%
-     - 0.64%
-     - 1.29%
+     - 0.68%
+     - 0.16%
+     - 1.01%
      -
      - extracted, run A
      - met
    * - mismatch_low
      - at most 4%
-     - 0.87%
-     - 0.56%
+     - 0.84%
+     - 0.41%
      - 1.12%
      -
      - extracted, run A
@@ -286,7 +324,7 @@ Every row of the specification is listed below with its limit, its figures at th
      -
      -
      -
-     - 1.92% (worst of 20 samples)
+     - 1.35% (worst of 20 samples)
      - extracted, run A
      - met
    * - mismatch_low_mc
@@ -294,61 +332,61 @@ Every row of the specification is listed below with its limit, its figures at th
      -
      -
      -
-     - 1.87% (worst of 20 samples)
+     - 1.93% (worst of 20 samples)
      - extracted, run A
      - met
    * - mismatch_high_stretch
      - at most 2%
-     - 1.08%
-     - 0.64%
-     - 1.29%
+     - 0.68%
+     - 0.16%
+     - 1.01%
      -
      - extracted, run A
      - met (stretch)
    * - mismatch_low_stretch
      - at most 2%
-     - 0.87%
-     - 0.56%
+     - 0.84%
+     - 0.41%
      - 1.12%
      -
      - extracted, run A
      - met (stretch)
    * - range_high
      - at most 10%
-     - 1.51%
-     - 1.48%
-     - 5.36%
+     - 1.77%
+     - 2.32%
+     - 5.48%
      -
      - extracted, run A
      - met
    * - range_low
      - at most 10%
-     - 1.45%
-     - 1.37%
-     - 5.37%
+     - 1.91%
+     - 2.47%
+     - 5.69%
      -
      - extracted, run A
      - met
    * - charge_high
      - at most 1.0
-     - 2.03
-     - 2.47
-     - 2.90
+     - 2.01
+     - 2.43
+     - 2.92
      -
      - extracted, run A
      - open
    * - charge_low
      - at most 1.0
-     - 0.76
-     - 1.41
-     - 1.46
+     - 0.75
+     - 1.42
+     - 1.51
      -
      - extracted, run A
      - open at ss_cold and ff_hot
    * - offset
      - at most 6 ps
-     - 4.78 ps
-     - 3.29 ps
+     - 3.92 ps
+     - 2.18 ps
      - 9.50 ps
      -
      - extracted, run A
@@ -358,13 +396,13 @@ Every row of the specification is listed below with its limit, its figures at th
      -
      -
      -
-     - 10.73 ps (worst of 20 samples at three OUT values, 12 of 60 above 6 ps)
+     - 10.83 ps (worst of 20 samples at three OUT values, 8 of 60 above 6 ps)
      - extracted, run A
      - open
    * - offset_stretch
      - at most 3 ps
-     - 4.78 ps
-     - 3.29 ps
+     - 3.92 ps
+     - 2.18 ps
      - 9.50 ps
      -
      - extracted, run A
@@ -379,31 +417,31 @@ Every row of the specification is listed below with its limit, its figures at th
      - met
    * - range_settle
      - at most 20 ns
-     - 15.7 ns
-     - 15.7 ns
      - 17.7 ns
+     - 17.7 ns
+     - 13.7 ns
      -
      - extracted, with the logic, run A
      - met
    * - buffer_pm
      - at least 55 deg
-     - 81.3 deg
-     - 80.6 deg
-     - 74.7 deg
+     - 73.1 deg
+     - 73.8 deg
+     - 67.9 deg
      -
      - extracted, run A
      - met
    * - startup
      - at most 1000 ns
-     - 14 ns
-     - 72 ns
+     - 0 ns
+     - 38 ns
      - 0 ns
      -
      - extracted, with the logic, run A
      - met
    * - power
      - at most 1.0 mW
-     - 1.63 mW
+     - 1.78 mW
      -
      -
      -
@@ -411,7 +449,7 @@ Every row of the specification is listed below with its limit, its figures at th
      - open
    * - function_tt
      - at most 20%
-     - 4.90%
+     - 3.05%
      -
      -
      -
@@ -419,17 +457,17 @@ Every row of the specification is listed below with its limit, its figures at th
      - met
    * - function
      - at most 20%
-     - 4.90%
-     - 3.71%
-     - 3.85%
+     - 3.05%
+     - 2.94%
+     - 2.47%
      -
      - extracted, with the logic, run A
      - met
    * - model_charge
      - at most 5% of full scale
-     - 2.83%
-     - 2.83%
-     - 4.02%
+     - 2.68%
+     - 2.76%
+     - 4.21%
      -
      - model against extracted, run A
      - met
@@ -474,7 +512,7 @@ Every row of the specification is listed below with its limit, its figures at th
      - routed, run A
      - met
 
-The low-range mismatch figures (mismatch_low, mismatch_low_mc and mismatch_low_stretch) come from 50 ns steps of OUT, after which the low-range up current is still settling, so they read low. The worst offset point lies at OUT 0.7 V at tt and ff_hot, and at 0.4 V at ss_cold. The power at tt splits into 0.94 mW for the PFD and drivers (1.56 pC a cycle), 0.23 mW for chasp_ctrl and its clock taps, and 0.46 mW for the mirror bank, pump and buffer. The power bench measures the logic while it still counts its hold, which bounds its share from above. A run at tt that waited out the hold read 0.16 mW for the logic. The logic and flow rows run once with no corner, and their figure stands under tt. The flow's setup slack is the worst at the slow library (1.08 V, 125 C) and its hold slack the worst at the fast library (1.32 V, -40 C), each with a 5% derate. "With the logic" means that the flow's synthesised chasp_ctrl runs at transistor level in the bench. The settle and power benches give the logic an EN of its own, which rises at 2 ns, while the blocks take EN from the start, so that they need not wait out the hold, and RANGE reaches the legs through the logic.
+The low-range mismatch figures (mismatch_low, mismatch_low_mc and mismatch_low_stretch) come from 50 ns steps of OUT, after which the low-range up current is still settling, so they read low. The worst offset point lies at OUT 0.7 V at tt and ff_hot, and at 0.4 V at ss_cold. The power at tt splits into 0.94 mW for the PFD and drivers (1.56 pC a cycle), 0.23 mW for chasp_ctrl and its clock taps, and 0.61 mW for the mirror bank, pump and buffer, whose class-AB output idles near 240 uA. The power bench measures the logic while it still counts its hold, which bounds its share from above. A run at tt that waited out the hold read 0.16 mW for the logic. The logic and flow rows run once with no corner, and their figure stands under tt. The flow's setup slack is the worst at the slow library (1.08 V, 125 C) and its hold slack the worst at the fast library (1.32 V, -40 C), each with a 5% derate. "With the logic" means that the flow's synthesised chasp_ctrl runs at transistor level in the bench. The settle and power benches give the logic an EN of its own, which rises at 2 ns, while the blocks take EN from the start, so that they need not wait out the hold, and RANGE reaches the legs through the logic.
 
 Runs
 ----
@@ -487,16 +525,16 @@ Runs
      - Command
      - Circuit
    * - A
-     - ``bash .ci/run`` with an empty HOME on a clean clone of commit e83764b, which runs ``make test`` and in it ``signoff run`` on signoff/chasp.toml, with 20 fixed-seed mismatch samples at tt
+     - ``bash .ci/run`` with an empty HOME on a clean clone of commit cb56631, which runs ``make test`` and in it ``signoff run`` on signoff/chasp.toml, with 20 fixed-seed mismatch samples at tt
      - extracted core, chasp_ctrl as standard cells
    * - B
      - ``make lock`` (runs/model/record.md), with the model's parameters from transistor runs at tt
      - real-number model
    * - C
-     - ``signoff sim signoff/chasp.toml noise --corner CORNER --samples 0`` on the tree of commit cb75364, whose pump, mirror bank and buffer are those of this landing, and ``signoff sim signoff/chasp.toml ontime --corner tt --samples 0`` on the tree of commit e83764b
+     - ``signoff sim signoff/chasp.toml noise --corner CORNER --samples 0`` and ``signoff sim signoff/chasp.toml ontime --corner tt --samples 0`` on the tree of commit cb56631
      - pump, mirror bank and buffer extracted, switch gates held through 250 ohm (noise); extracted core without the logic (ontime)
    * - D
-     - ngspice at tt on a short deck of the top cell, EN low, with the cells that ``signoff sim`` wrote for the function bench on the tree of commit e83764b
+     - ngspice at tt on a short deck of the top cell, EN low, with the cells that ``signoff sim`` wrote for the function bench from the netlists of commit cb56631
      - extracted core, chasp_ctrl as standard cells
    * - E
      - ngspice at 500 MHz and zero phase error on a deck of chasp_pfd and chasp_drv of commit e83764b with chasp_pump as load, as extracted by ``signoff sim``, 100 uA sources on its source nodes and DUM and OUT held
@@ -525,21 +563,21 @@ with S_up and S_down the squares of the spot noise of each side (A²/Hz), T_ref 
      - L at the VCO
      - Icp
    * - high
-     - 19.54 pA/rtHz
-     - 13.49 pA/rtHz
-     - 2.26e-13 rad²/Hz
-     - -129.5 dBc/Hz
-     - -101.5 dBc/Hz
+     - 19.22 pA/rtHz
+     - 13.05 pA/rtHz
+     - 2.17e-13 rad²/Hz
+     - -129.7 dBc/Hz
+     - -101.7 dBc/Hz
      - 100 uA
    * - low
-     - 5.50 pA/rtHz
-     - 3.82 pA/rtHz
-     - 2.88e-13 rad²/Hz
-     - -128.4 dBc/Hz
-     - -100.5 dBc/Hz
+     - 5.44 pA/rtHz
+     - 3.72 pA/rtHz
+     - 2.79e-13 rad²/Hz
+     - -128.6 dBc/Hz
+     - -100.6 dBc/Hz
      - 25 uA
 
-The spot noise comes from run C at tt. At ss_cold and ff_hot the spot noise at 1 MHz lies within 4% of these figures. In the high range it falls from 23.49 (up) and 17.32 pA/rtHz (down) at 100 kHz to 10.26 and 5.30 pA/rtHz at 10 MHz, and in the low range from 6.74 and 4.90 to 3.56 and 2.24 pA/rtHz. The estimate leaves out the timing noise of the PFD and drivers, the noise of REF and the noise of the loop filter. ``python3 doc/plots.py`` with ``--noise`` and ``--ontime`` prints the table from the two logs.
+The spot noise comes from run C at tt. At ss_cold and ff_hot the spot noise at 1 MHz lies within 4% of these figures. In the high range it falls from 23.35 (up) and 17.03 pA/rtHz (down) at 100 kHz to 10.42 and 5.43 pA/rtHz at 10 MHz, and in the low range from 6.73 and 4.83 to 3.60 and 2.26 pA/rtHz. The estimate leaves out the timing noise of the PFD and drivers, the noise of REF and the noise of the loop filter. ``python3 doc/plots.py`` with ``--noise`` and ``--ontime`` prints the table from the two logs.
 
 Model, lock transients and reference spur
 -----------------------------------------
@@ -557,23 +595,23 @@ The real-number SystemVerilog model in model/ holds chasp_ctrl's RTL, a PFD with
      - Reference spur at the VCO output, estimate
    * - high
      - 1% in frequency
-     - 895 ns
-     - +4.1 ps
-     - -83.1 dBc
+     - 893 ns
+     - +3.8 ps
+     - -82.5 dBc
    * - high
      - 200 ps in phase
      - 718 ns
-     - +4.1 ps
+     - +3.8 ps
      -
    * - low
      - 1% in frequency
-     - 5632 ns, with cycle slips
-     - -26.1 ps
-     - -78.0 dBc
+     - 5620 ns, with cycle slips
+     - -25.3 ps
+     - -77.9 dBc
    * - low
      - 200 ps in phase
-     - 3416 ns
-     - -26.1 ps
+     - 3412 ns
+     - -25.3 ps
      -
 
 All of these figures come from the model. The lock time ends when FB - REF stays within 5 ps of its final value. The spur is estimated from the 500 MHz component of the model's control-voltage ripple in lock, which frequency-modulates an ideal VCO. The model has no noise, so the spur is an estimate only. The static error of the low range rests on the switch-edge charges and the charge shared with the source nodes, which no transistor figure checks in a closed loop.
@@ -604,7 +642,7 @@ The pump, the mirror bank and the buffer are drawn by layout/draw.py and signed 
      - 88 by 286 um
      - common-centroid input pairs, class-AB output
 
-The nearest N+ area lies 18.0 um from a substrate tie (2.0 um of margin on LU.b), and the tightest wide-metal spacing keeps 0.45 um of margin (M1.e). The extracted source nodes are 101 fF (src_p) and 137 fF (src_n) at tt.
+The nearest N+ area lies 18.0 um from a substrate tie (2.0 um of margin on LU.b), and the tightest wide-metal spacing keeps 0.45 um of margin (M1.e). The extracted source nodes are 96 fF (src_p) and 138 fF (src_n) at tt (model bench, run A).
 
 .. figure:: layout_chasp_pump.png
 

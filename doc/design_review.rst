@@ -188,7 +188,7 @@ The plan was reviewed against the specification before design work began, with c
      - No change to the logic. EN must be low while the supply ramps for the hold to apply, which the datasheet states. The startup row holds DUM and the legs from a ramp with EN high, whatever state the flops take.
      - startup at every corner
    * - L5
-     - While the PFD is held, enabling the buffer moves OUT by 26.0 to 64.1 mV against an aim of 10 mV (sign-off of commit cb75364). The PMOS input pair's well, tied to its common source, rises from about OUT to OUT + 0.45 V as the pair turns on, and the gates on INP couple that step, and DUM's swing while the buffer starts, into the filter.
+     - While the PFD is held, enabling the buffer moves OUT by 32.4 to 67.9 mV against an aim of 10 mV (sign-off of commit cb56631). The PMOS input pair's well, tied to its common source, rises from about OUT to OUT + 0.45 V as the pair turns on, and the gates on INP couple that step, and DUM's swing while the buffer starts, into the filter.
      - medium
      - None yet. A longer hold does not help, since the kick comes from the buffer itself.
      - out_excursion_mv, printed by the function bench at every corner; listed in signoff/pending

@@ -235,10 +235,10 @@ Range settling with the pump pulsing
 ------------------------------------
 
 Buffer load step at a RANGE edge
-   With FB 1.0 ns ahead of REF at ss, 1.08 V, 105 C and OUT held at 0.4 V, the charge per cycle after RANGE fell from high to low was still 6% off its settled value 18 ns after the pin, and came within 2% only 33.7 ns after it (settle bench through chasp_ctrl, `signoff sim`, extracted core). FB 0.3 ns ahead at ff_hot, OUT 0.4 V, read 22.8 ns from the legs' RANGE input (settle_states deck, extracted). The pulses of one side leave a mean current in DUM that scales with the range: with the down side on for 0.73 ns a cycle, the buffer sinks about 36 uA in the high range and 9 uA in the low range, so the RANGE edge steps its load by about 27 uA. In a plain ngspice copy of the deck without the logic (schematic buffer, extracted mirror bank and pump), DUM then moved by about 6 mV and came back with a time constant near 15 ns, the inverse of the buffer's crossover there (8.7 to 13 MHz over OUT, where its weak-inversion input pairs are slowest), and each pulse's charge followed at about 1% per mV. The settle bench had held OUT at 0.55 V only, where both input pairs conduct, run the three corners only, and taken its last cycle, still on the tail, as the final value.
+   With FB 1.0 ns ahead of REF at ss, 1.08 V, 105 C and OUT held at 0.4 V, the charge per cycle after RANGE fell from high to low was still 6% off its settled value 18 ns after the pin, and came within 2% only 33.7 ns after it (settle bench through chasp_ctrl, `signoff sim`, extracted core, with the settled value taken 80 to 100 ns after the pin). FB 0.3 ns ahead at ff_hot, OUT 0.4 V, read 22.8 ns from the legs' RANGE input (settle_states deck, extracted, settled value 60 to 80 ns after the edge). The pulses of one side leave a mean current in DUM that scales with the range: with the down side on for 0.73 ns a cycle, the buffer sinks about 36 uA in the high range and 9 uA in the low range, so the RANGE edge steps its load by about 27 uA. In a plain ngspice copy of the deck without the logic (schematic buffer, extracted mirror bank and pump), DUM then moved by about 6 mV and came back with a time constant near 15 ns, the inverse of the buffer's crossover there (8.7 to 13 MHz over OUT, where its weak-inversion input pairs are slowest), and each pulse's charge followed at about 1% per mV. The settle bench had held OUT at 0.55 V only, where both input pairs conduct, run the three corners only, and taken its last cycle, still on the tail, as the final value.
 
 Faster buffer and stiffer cascode bias
-   The buffer's output devices are twice as wide (about 240 uA idle), which halves DUM's step for a given load step and raises the output pole, and the Miller capacitors are 2.0 pF with 2.1 kohm. The cascode-bias branches of the mirror bank run at 20 uA instead of 5 uA with devices four times as wide, since with the new buffer alone the extracted settle_states deck still read 22.8 ns at ss, 1.08 V, 105 C, OUT 0.4 V, FB 1.0 ns ahead, where vbnc and the charge per cycle kept a hump near 20 ns after the edge; with both it read 12.8 ns. Extracted, the buffer bench reads a worst margin of 67.9 degrees (ff_hot), 73.8 at ss_cold, OUT 0.4 V, and 75.9 and 68.3 degrees at ss and ff, 1.32 V, -40 C. The disabled macro draws 81.9 uA at tt (run D of the datasheet) instead of 36.85 uA, since the cascode-bias branches keep running with EN low.
+   The buffer's output devices are twice as wide (about 240 uA idle), which halves DUM's step for a given load step and raises the output pole, and the Miller capacitors are 2.0 pF with 2.1 kohm. The cascode-bias branches of the mirror bank run at 20 uA instead of 5 uA with devices four times as wide, since with the output doubled and 1.7 pF alone the extracted settle_states deck still read 22.8 ns at ss, 1.08 V, 105 C, OUT 0.4 V, FB 1.0 ns ahead, where the charge per cycle kept a hump near 20 ns after the edge, and 10.8 ns with the cascode bias at 20 uA as well (range_settle attempts 18 and 19). Extracted, the buffer bench reads a worst margin of 67.9 degrees (ff_hot), 73.8 at ss_cold, OUT 0.4 V, and 75.9 and 68.3 degrees at ss and ff, 1.32 V, -40 C. The disabled macro draws 81.9 uA at tt (run D of the datasheet) instead of 36.85 uA, since the cascode-bias branches keep running with EN low.
 
 Singular matrix in the model bench's held deck
    With the new buffer drawn, the held deck of the model bench reported a singular matrix at the Miller node comp_p of the drawn buffer during its ac run at ff_hot, which voids the run, although the schematic buffer in the same deck did not. The ac run holds DUM with a source through 1 mohm. The deck now carries 1 Tohm from every node to ground (rshunt), after which the warning is gone and the filter and source-node figures of a plain ngspice run of that deck agree with the run before (the real part of the filter's impedance at 1 kHz, which no figure uses, moves from 2294 to 2552 ohm). The PFD change that released rq_latch by the latches alone (section PFD edges after a reset) had been voided by the same report, at comp_n, at two corners.
@@ -288,6 +288,7 @@ power (at most 1.0 mW)
    8. Buffer of the third build, extracted: 1.367 mW, the PFD and drivers 0.902 mW (1.50 pC a cycle), the buffer about 240 uA in a short schematic deck of it at tt.
    9. Core with fewer and wider fingers, extracted: 1.401 mW, from a higher class-AB idle, and 1.366 mW once the replicas were resized (see above). The PFD and drivers are unchanged at 0.902 mW.
    10. chasp_ctrl and its clock taps added to the bench, in the sign-off run of `.ci/run` on a clean clone of commit cb75364: 1.593 mW, of which the logic draws 0.227 mW while it counts its hold (0.164 mW once held, `signoff sim` at tt on a deck that waited out the hold). Open.
+   11. Buffer output twice as wide and cascode bias at 20 uA (range_settle attempt 21), in the sign-off run of `.ci/run` on a clean clone of commit cb56631: 1.776 mW, of which the mirror bank, pump and buffer draw 0.61 mW against 0.46 mW before. Open.
 
 offset_mc (at most 6 ps)
    1. First drivers: 21.9 ps worst of 60.
@@ -313,6 +314,7 @@ CI run time (30 minutes on 8 cores, the aim of CI)
    3. As 2 with the offset bench starting the PFD reset: 24 minutes (1,445 s) on a clean clone of commit c10affa, of which the spec check took 1,342 s. Met.
    4. chasp_ctrl at transistor level in the function, settle, startup and power benches, the model, logic and flow benches added. Run alone at tt with `signoff sim`, the function, settle and startup benches took 16, 26 and 22 minutes and the power bench 11. The settle and power benches then gave the logic an EN of its own so that they skip the hold (14 and 2.5 minutes), the function bench stepped 20 ps (11 minutes), the charge bench settled six cycles instead of ten (10 minutes), the startup bench ended 150 ns after the ramp with a 200 ps step (18 minutes), and chasp took the synthesised netlist of 35 cells instead of the routed one of 45. `.ci/run` on a clean clone of commit cb75364 took 38.6 minutes (2,317 s), of which the spec check took 2,141 s, green. The startup runs started about 8 minutes into the spec check and ran about 24 minutes each under full load. Open.
    5. The acquire bench added seven runs of about 10 minutes each (three corners and four crossings of supply and temperature), which signoff dispatches after the rows before them. `.ci/run` on a clean clone of commit e83764b took 55.0 minutes (3,300 s), of which the spec check took 3,035 s, green. Open.
+   6. The settle_states bench added 63 runs (three corners and four crossings of supply and temperature, three OUT values and three pump states), while the settle bench now runs one pump state for 148 ns instead of two for 201 ns. `.ci/run` on a clean clone of commit cb56631 took 87.6 minutes (5,255 s), of which the spec check took 5,019 s, green. Open.
 
 function (at most 20% at every corner)
    1. First build: 32.7% at ss_cold.
@@ -337,13 +339,13 @@ range_settle (at most 20 ns, every corner; 17 ns at tt in the first build)
    13. The same with the NMOS input pair at half its area: 19 ns at tt, 29 ns at ss_cold and 27 ns at ff_hot, extracted, where the error overshoots at ss_cold and decays slowly at ff_hot with the buffer's gain at 55 to 57 dB. Not kept.
    14. The NMOS input pair at half its area alone: 15 ns at tt on the schematic, but 25 ns at tt and 29 ns at ss_cold extracted, since the drawn wiring adds about 120 fF between INN and INP. Not kept.
    15. Short, wide input pairs: 31 ns at tt extracted, with more overshoot. Not kept.
-   The attempts below answer the settle_states rows (OUT 0.4 to 0.7 V, FB 0.3 ns behind REF and 0.3 and 1.0 ns ahead, the corners and the crossings of supply and temperature, at most 16 ns from the legs' RANGE input). Before them, with the buffer of attempt 10, the extracted deck read 30.8 ns at ss, 1.08 V, 105 C, OUT 0.4 V, FB 1.0 ns ahead, and 22.8 ns at ff_hot, OUT 0.4 V, FB 0.3 ns ahead. Figures on the schematic come from a plain ngspice copy of the deck without the logic, with the schematic buffer and the extracted mirror bank and pump; extracted ones from `signoff sim` of the settle_states and buffer benches.
+   The attempts below answer the settle_states rows (OUT 0.4 to 0.7 V, FB 0.3 ns behind REF and 0.3 and 1.0 ns ahead, the corners and the crossings of supply and temperature, at most 16 ns from the legs' RANGE input). Before them, with the buffer of attempt 10, the extracted deck read 30.8 ns at ss, 1.08 V, 105 C, OUT 0.4 V, FB 1.0 ns ahead, and 22.8 ns at ff_hot, OUT 0.4 V, FB 0.3 ns ahead. Figures on the schematic come from a plain ngspice copy of the deck without the logic, with the schematic buffer and the extracted mirror bank and pump; extracted ones from `signoff sim` of the settle_states and buffer benches. The settling figures of these attempts come from the deck's first version, which took the settled value 60 to 80 ns after the edge; run A of the datasheet takes it 40 to 56 ns after.
    16. Miller capacitors of 1.45 pF with 6.4 kohm: buffer margin 37 to 51 degrees at tt and ff_hot (schematic). Not kept.
    17. Miller capacitors of 1.45 pF alone: margin 48 to 56 degrees. With 2.0 pF alone, 63 to 71 degrees, and the zero resistors halved alone, 61 to 68 degrees (schematic, tt and ff_hot). Not kept.
    18. Output devices twice as wide (idle about 240 uA) with 1.7 pF: 22.8 ns at ss, 1.08 V, 105 C, OUT 0.4 V, FB 1.0 ns ahead, and 6.8 ns at 0.7 V (extracted). Not kept.
    19. As 18 with the cascode-bias branches at 20 uA: 10.8 and 8.8 ns there, but 16.8 ns with FB 0.3 ns ahead and 22.8 ns with FB 0.3 ns behind at OUT 0.4 V, and a margin of 51.1 degrees at ss_cold, OUT 0.4 V, where the weak-inversion pairs are fastest (extracted). Not kept.
    20. As 19 with 2.0 pF: margin 55.4 degrees at ss_cold, OUT 0.4 V, extracted, and 39.8 to 46.7 degrees at ss, 1.32 V, -40 C. Not kept.
-   21. As 20 with 2.1 kohm in place of 3.2 kohm: margin 67.9 degrees or more at the corners and at ss and ff, 1.32 V, -40 C, extracted; 12.8 and 10.8 ns at ss, 1.08 V, 105 C, OUT 0.4 and 0.7 V, FB 1.0 ns ahead, 10.8 ns at ff_hot, OUT 0.4 V, FB 0.3 ns ahead, but 18.8 ns at ff, 1.32 V, -40 C there, where each cycle carries 5.9 fC and the band is 0.12 fC. Kept.
+   21. As 20 with 2.1 kohm in place of 3.2 kohm: margin 67.9 degrees or more at the corners and at ss and ff, 1.32 V, -40 C, extracted; 12.8 and 10.8 ns at ss, 1.08 V, 105 C, OUT 0.4 and 0.7 V, FB 1.0 ns ahead, 10.8 ns at ff_hot, OUT 0.4 V, FB 0.3 ns ahead, but 18.8 ns at ff, 1.32 V, -40 C there, where each cycle carries 5.9 fC and the band is 0.12 fC. Kept. In the sign-off run of `.ci/run` on a clean clone of commit cb56631 (settled value 40 to 56 ns after the edge): range_settle 17.7, 17.7 and 13.7 ns at tt, ss_cold and ff_hot (15.7, 15.7 and 17.7 ns before), range_settle_states at most 14.8 ns at the corners and 12.8 ns at ff, 1.08 V, 105 C, but 22.8 ns at ss, 1.08 V, 105 C, OUT 0.7 V, and 18.8 ns at ss and ff, 1.32 V, -40 C, OUT 0.4 V, each with FB 0.3 ns ahead; buffer_pm 73.1, 73.8 and 67.9 degrees.
 
 reset_width (at most 150 ps at both ends of the temperature range, every corner)
    1. First build: 170 ps at ss_cold.

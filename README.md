@@ -37,28 +37,28 @@ The top cell is `.subckt chasp REF FB IREF RANGE EN OUT VDD VSS` in netlist/chas
 
 ## Results
 
-The pump, the mirror bank and the buffer are drawn and extracted (capacitance only) in every row of signoff/chasp.toml. The PFD, the drivers and the loop filter stay schematics with wire-load estimates, and chasp_ctrl is the flow's synthesised netlist of the kit's standard cells at transistor level. Every figure below comes from the sign-off run of `make test` (started by `.ci/run` with an empty HOME) in a clean clone of commit e83764b, and the sampled rows from its 20 fixed-seed mismatch samples at tt. Rows still open stand in signoff/pending with their reasons, and doc/failures.rst records the attempts at each. The block benches and the offset bench at seven further corners (supply, temperature and passives at opposite extremes) are in runs/crossings/record.md, from the circuit before chasp_ctrl was added. The datasheet (doc/datasheet.rst) gives the same figures with the pins, the timing of the logic and the noise estimate.
+The pump, the mirror bank and the buffer are drawn and extracted (capacitance only) in every row of signoff/chasp.toml. The PFD, the drivers and the loop filter stay schematics with wire-load estimates, and chasp_ctrl is the flow's synthesised netlist of the kit's standard cells at transistor level. Every figure below comes from the sign-off run of `make test` (started by `.ci/run` with an empty HOME) in a clean clone of commit cb56631, and the sampled rows from its 20 fixed-seed mismatch samples at tt. Rows still open stand in signoff/pending with their reasons, and doc/failures.rst records the attempts at each. The block benches and the offset bench at seven further corners (supply, temperature and passives at opposite extremes) are in runs/crossings/record.md, from the circuit before chasp_ctrl was added. The datasheet (doc/datasheet.rst) gives the same figures with the pins, the timing of the logic and the noise estimate.
 
 | Row | Limit | tt | ss_cold | ff_hot | From | State |
 |---|---|---|---|---|---|---|
-| mismatch_high | at most 4% | 1.08% | 0.64% | 1.29% | extracted | met |
-| mismatch_low | at most 4% | 0.87% | 0.56% | 1.12% | extracted | met |
-| mismatch_high_mc | at most 4% | 1.92% (worst of 20) | | | extracted | met |
-| mismatch_low_mc | at most 4% | 1.87% (worst of 20) | | | extracted | met |
-| range_high | at most 10% | 1.51% | 1.48% | 5.36% | extracted | met |
-| range_low | at most 10% | 1.45% | 1.37% | 5.37% | extracted | met |
-| charge_high | at most 1.0 | 2.03 | 2.47 | 2.90 | extracted | open |
-| charge_low | at most 1.0 | 0.76 | 1.41 | 1.46 | extracted | open at ss_cold and ff_hot |
-| offset | at most 6 ps | 4.78 ps | 3.29 ps | 9.50 ps | extracted | open at ff_hot |
-| offset_mc | at most 6 ps | 10.73 ps (worst of 60, 12 above 6 ps) | | | extracted | open |
+| mismatch_high | at most 4% | 0.68% | 0.16% | 1.01% | extracted | met |
+| mismatch_low | at most 4% | 0.84% | 0.41% | 1.12% | extracted | met |
+| mismatch_high_mc | at most 4% | 1.35% (worst of 20) | | | extracted | met |
+| mismatch_low_mc | at most 4% | 1.93% (worst of 20) | | | extracted | met |
+| range_high | at most 10% | 1.77% | 2.32% | 5.48% | extracted | met |
+| range_low | at most 10% | 1.91% | 2.47% | 5.69% | extracted | met |
+| charge_high | at most 1.0 | 2.01 | 2.43 | 2.92 | extracted | open |
+| charge_low | at most 1.0 | 0.75 | 1.42 | 1.51 | extracted | open at ss_cold and ff_hot |
+| offset | at most 6 ps | 3.92 ps | 2.18 ps | 9.50 ps | extracted | open at ff_hot |
+| offset_mc | at most 6 ps | 10.83 ps (worst of 60, 8 above 6 ps) | | | extracted | open |
 | reset_width | at most 150 ps | 95.8, 101.3 ps | 146.5, 147.5 ps | 66.0, 71.5 ps | schematic (PFD) | met (at -40 and 105 C) |
-| range_settle | at most 20 ns | 15.7 ns | 15.7 ns | 17.7 ns | extracted, with the logic | met |
-| buffer_pm | at least 55 deg | 81.3 deg | 80.6 deg | 74.7 deg | extracted | met |
-| startup | at most 1000 ns | 14 ns | 72 ns | 0 ns | extracted, with the logic | met |
-| power | at most 1.0 mW | 1.63 mW | | | extracted, with the logic | open |
-| function_tt | at most 20% | 4.90% | | | extracted, with the logic | met |
-| function | at most 20% | 4.90% | 3.71% | 3.85% | extracted, with the logic | met |
-| model_charge | at most 5% | 2.83% | 2.83% | 4.02% | model against extracted | met |
+| range_settle | at most 20 ns | 17.7 ns | 17.7 ns | 13.7 ns | extracted, with the logic | met |
+| buffer_pm | at least 55 deg | 73.1 deg | 73.8 deg | 67.9 deg | extracted | met |
+| startup | at most 1000 ns | 0 ns | 38 ns | 0 ns | extracted, with the logic | met |
+| power | at most 1.0 mW | 1.78 mW | | | extracted, with the logic | open |
+| function_tt | at most 20% | 3.05% | | | extracted, with the logic | met |
+| function | at most 20% | 3.05% | 2.94% | 2.47% | extracted, with the logic | met |
+| model_charge | at most 5% | 2.68% | 2.76% | 4.21% | model against extracted | met |
 | logic_bench | 0 failures | 0 | | | RTL and model in Icarus | met |
 | logic_reset | 0 unknown outputs | 0 | | | RTL in Icarus | met |
 | flow_setup | at least 0 ns | 0.157 ns | | | routed, slow and fast libraries, 5% derate | met |
@@ -69,12 +69,18 @@ The project's own rows in signoff/chasp.toml hold the mean pump current with FB 
 
 | Row | Limit | tt | ss_cold | ff_hot | ss, 1.08 V, 105 C | ss, 1.32 V, -40 C | ff, 1.08 V, 105 C | ff, 1.32 V, -40 C | State |
 |---|---|---|---|---|---|---|---|---|---|
-| acquire_phase and its crossings | at least 0.8 | 1.02 | 0.84 | 1.05 | 0.85 | 1.02 | 1.05 | 1.02 | met |
-| acquire_frequency and its crossings | at least 0.25 | 0.57 | 0.16 | 0.74 | 0.17 | 0.61 | 0.57 | 0.74 | open at ss with 1.08 V |
+| acquire_phase and its crossings | at least 0.8 | 1.02 | 0.85 | 1.05 | 0.86 | 1.03 | 1.05 | 1.02 | met |
+| acquire_frequency and its crossings | at least 0.25 | 0.57 | 0.16 | 0.74 | 0.16 | 0.61 | 0.58 | 0.74 | open at ss with 1.08 V |
 
-The low-range mismatch figures (mismatch_low and mismatch_low_mc) come from 50 ns steps of OUT, after which the low-range up current is still settling, so they read low. The worst offset point lies at OUT 0.7 V at tt and ff_hot, and at 0.4 V at ss_cold. The power at tt splits into 0.94 mW for the PFD and drivers (1.56 pC a cycle), 0.23 mW for the logic and its clock taps while it counts its hold, and 0.46 mW for the mirror bank, pump and buffer. RANGE reaches the legs 3.2, 3.5 and 3.1 ns after the pin at tt, ss_cold and ff_hot, and range_settle counts from the pin. After the logic enables the legs, they come within 2% of their final current and DUM within 1 mV of OUT in 98, 128 and 68 ns (enable_settle_ns of the function bench, no row), inside the 192 ns hold (hold_ns). While the buffer starts, OUT moves by 55.7, 64.1 and 26.0 mV (out_excursion_mv), against an aim of 10 mV, which stands open in signoff/pending. The planted faults of the circuit (a cascode bias on the wrong line, a reset delay chain with four times its load, RANGE without its synchroniser) are each caught by their row, and the layout fault by the drawn core's LVS.
+The settle_states rows in signoff/chasp.toml step RANGE at the legs' input, where the logic's flop would, with OUT held at 0.4, 0.55 and 0.7 V and FB 0.3 ns behind REF or 0.3 and 1.0 ns ahead of it, and hold the charge of every cycle within 2% of its settled value in at most 16 ns, which leaves 4 ns of range_settle's 20 to the logic (settle_states bench, extracted, same run). The figure is the worst over OUT and the three pump states.
 
-The drawn core signs off on its own (signoff/chasp_core.toml, SIGNOFF PASS): zero DRC errors and an LVS match for each cell, and the drawn buffer's phase margin is 74.7 degrees with the drawn mirror bank and pump as its bias and load. The cells measure 88 by 74 um (pump with its 7.7 pF DUM decap), 110 by 302 um (mirror bank) and 88 by 286 um (buffer). The nearest N+ area lies 18.0 um from a substrate tie (2.0 um of margin on LU.b), and the tightest wide-metal spacing keeps 0.45 um of margin (M1.e). The whole of `.ci/run` on the clean clone of commit e83764b ended SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the circuit, with every planted fault caught, in 55.0 minutes (3,300 s) on 8 cores, of which the spec check of the circuit took 3,035 s. This misses the aim of 30 minutes, which stands in signoff/pending.
+| Row | Limit | tt | ss_cold | ff_hot | ss, 1.08 V, 105 C | ss, 1.32 V, -40 C | ff, 1.08 V, 105 C | ff, 1.32 V, -40 C | State |
+|---|---|---|---|---|---|---|---|---|---|
+| range_settle_states and its crossings | at most 16 ns | 14.8 ns | 14.8 ns | 12.8 ns | 22.8 ns | 18.8 ns | 12.8 ns | 18.8 ns | open at ss, 1.08 V, 105 C and at 1.32 V, -40 C, FB 0.3 ns ahead |
+
+The low-range mismatch figures (mismatch_low and mismatch_low_mc) come from 50 ns steps of OUT, after which the low-range up current is still settling, so they read low. The worst offset point lies at OUT 0.7 V at tt and ff_hot, and at 0.4 V at ss_cold. The power at tt splits into 0.94 mW for the PFD and drivers (1.56 pC a cycle), 0.23 mW for the logic and its clock taps while it counts its hold, and 0.61 mW for the mirror bank, pump and buffer, whose class-AB output idles near 240 uA. RANGE reaches the legs 3.2, 3.5 and 3.1 ns after the pin at tt, ss_cold and ff_hot, and range_settle counts from the pin. After the logic enables the legs, they come within 2% of their final current and DUM within 1 mV of OUT in 92, 120 and 70 ns (enable_settle_ns of the function bench, no row), inside the 192 ns hold (hold_ns). While the buffer starts, OUT moves by 58.9, 67.9 and 32.4 mV (out_excursion_mv), against an aim of 10 mV, which stands open in signoff/pending. The planted faults of the circuit (a cascode bias on the wrong line, a reset delay chain with four times its load, RANGE without its synchroniser) are each caught by their row, and the layout fault by the drawn core's LVS.
+
+The drawn core signs off on its own (signoff/chasp_core.toml, SIGNOFF PASS): zero DRC errors and an LVS match for each cell, and the drawn buffer's phase margin is 67.9 degrees with the drawn mirror bank and pump as its bias and load. The cells measure 88 by 74 um (pump with its 7.7 pF DUM decap), 110 by 302 um (mirror bank) and 88 by 286 um (buffer). The nearest N+ area lies 18.0 um from a substrate tie (2.0 um of margin on LU.b), and the tightest wide-metal spacing keeps 0.45 um of margin (M1.e). The whole of `.ci/run` on the clean clone of commit cb56631 ended SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the circuit, with every planted fault caught, in 87.6 minutes (5,255 s) on 8 cores, of which the spec check of the circuit took 5,019 s. This misses the aim of 30 minutes, which stands in signoff/pending.
 
 ## Use
 
