@@ -207,10 +207,10 @@ FINAL_CYCLES = 5
 
 
 def settle_time(cycles, edge):
-    """cycles: (REF edge time s, charge C) after a RANGE pin edge at time edge. The settled charge is the
-    mean of the cycles from FINAL_FROM_S to FINAL_TO_S after the pin, which must lie within half the band
-    of it. Returns the seconds from the pin to the first cycle after which every cycle stays within
-    SETTLE_BAND of the settled charge."""
+    """cycles: (REF edge time s, charge C) after a RANGE edge at time edge (the pin in the settle bench,
+    the legs' input in settle_states). The settled charge is the mean of the cycles from FINAL_FROM_S to
+    FINAL_TO_S after the edge, which must lie within half the band of it. Returns the seconds from the
+    edge to the first cycle after which every cycle stays within SETTLE_BAND of the settled charge."""
     cycles = sorted(cycle for cycle in cycles if cycle[0] > edge)
     final_cycles = [charge for time, charge in cycles if FINAL_FROM_S <= time - edge <= FINAL_TO_S]
     if len(final_cycles) < FINAL_CYCLES:

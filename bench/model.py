@@ -152,8 +152,9 @@ rlpf_dc lpf 0 1e12
 ilpf 0 lpf dc 0 ac 1
 
 * 1 Tohm from every node to ground: with DUM held by the probe source, the ac run of the drawn buffer
-* reported a singular matrix at its Miller node comp_p at ff_hot. It moves no figure taken here, since
-* the filter's capacitance comes from the imaginary part at 1 kHz and the source nodes from 10 MHz.
+* reported a singular matrix at its Miller node comp_p at ff_hot. In a plain run of this deck at ff_hot
+* the filter's imaginary part at 1 kHz and the source nodes at 10 MHz did not move; the shunts pass about
+* 1 pA against the uA of the held currents, which that run did not compare.
 .option method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1

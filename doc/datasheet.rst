@@ -284,7 +284,7 @@ The disabled macro draws current from VDD because the feeder and the cascode-bia
    * - REF and FB running at 500 MHz, high range
      - 355.4 uA
 
-These figures come from run D, a short ngspice deck of the top cell with chasp_ctrl as standard cells and the extracted core, averaged from 100 to 120 ns. Both are 45 uA above the build before (36.85 and 310.4 uA): the cascode-bias branches of the mirror bank, which keep running with EN low, now carry four times their former current, so that the bias lines recover from a RANGE edge within range_settle. REF and FB edges still switch the input stages of the PFD and the clock buffers of the logic while EN is low, so REF and FB must be stopped for the lowest current.
+These figures come from run D, a short ngspice deck of the top cell with chasp_ctrl as standard cells and the extracted core, averaged from 100 to 120 ns. Both are 45 uA above the build before (36.85 and 310.4 uA): the cascode-bias branches of the mirror bank, which keep running with EN low, now carry four times their former current, so that the bias lines recover faster from a RANGE edge. REF and FB edges still switch the input stages of the PFD and the clock buffers of the logic while EN is low, so REF and FB must be stopped for the lowest current.
 
 Specification rows
 ------------------

@@ -80,7 +80,7 @@ xout_p OUT gate_p VDD VDD sg13_lv_pmos w=135u l=0.5u ng=10 as=29.7p ad=29.7p ps=
 xout_n OUT gate_n VSS VSS sg13_lv_nmos w=27u l=0.5u ng=2 as=9.18p ad=5.13p ps=55.36u pd=27.76u $ about 240 uA idle, same density as the pmos output
 
 * miller compensation
-xcomp_p OUT comp_p cap_cmim w=36.8u l=36.8u $ about 2.0 pF, a crossover near 18 MHz at ss, 1.08 V, 105 C, where the weak-inversion pairs are slowest, so dum recovers within range_settle
+xcomp_p OUT comp_p cap_cmim w=36.8u l=36.8u $ about 2.0 pF, a crossover of 12 to 18 MHz over OUT at ss, 1.08 V, 105 C, where the weak-inversion pairs are slowest, for a faster dum after a range switch
 xzero_p comp_p gate_p VSS rppd w=1u l=8u $ about 2.1 kohm, zero above the crossover; 3.2 kohm left 55 degrees at ss_cold, OUT 0.4 V, where the pairs are fastest
 xcomp_n OUT comp_n cap_cmim w=36.8u l=36.8u $ about 2.0 pF
 xzero_n comp_n gate_n VSS rppd w=1u l=8u $ about 2.1 kohm

@@ -26,7 +26,7 @@ xpd_cas pbias vbpc ppd_cas VDD sg13_lv_pmos w=18u l=0.5u ng=2 as=6.12p ad=3.42p 
 
 * cascode bias
 * vbnc takes its current from the vbpc branch, not from the pmos mirror, so the bank cannot rest with both at zero
-xvbpc_sink vbpc IREF VSS VSS sg13_lv_nmos w=27.2u l=3u ng=4 as=7.208p ad=5.168p ps=42.92u pd=28.72u $ 20 uA, four reference fingers, so that the bias lines recover from a range switch within range_settle
+xvbpc_sink vbpc IREF VSS VSS sg13_lv_nmos w=27.2u l=3u ng=4 as=7.208p ad=5.168p ps=42.92u pd=28.72u $ 20 uA, four reference fingers, so that the bias lines recover faster from a range switch
 xvbpc_diode vbpc vbpc VDD VDD sg13_lv_pmos w=8.4u l=2u ng=1 as=2.856p ad=2.856p ps=17.48u pd=17.48u $ weak device, four times as wide as for 5 uA, pmos leg drain just inside saturation in ss_cold after the range switch
 xvbnc_src vbnc vbpc VDD VDD sg13_lv_pmos w=8.4u l=2u ng=1 as=2.856p ad=2.856p ps=17.48u pd=17.48u $ copy of the vbpc diode
 xvbnc_diode vbnc vbnc VSS VSS sg13_lv_nmos w=5u l=4u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ weak device, four times as wide as for 5 uA, leg drain just above its saturation voltage in ss_cold after the range switch
