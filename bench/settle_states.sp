@@ -30,6 +30,8 @@ vout out_held 0 {vout}
 .control
 set num_threads=1
 save vsense#branch
+* A 5 ps step read the same settling as 10 ps at tt, OUT 0.4 V and at the two crossings of the open rows
+* with FB 0.3 ns ahead (14.8, 22.8 and 18.8 ns); 20 ps moved a case that sits on the band by 12 ns.
 tran 10p 142n
 echo edge 24.2e-9
 echo edge 84.2e-9

@@ -345,7 +345,7 @@ range_settle (at most 20 ns, every corner; 17 ns at tt in the first build)
    18. Output devices twice as wide (idle about 240 uA) with 1.7 pF: 22.8 ns at ss, 1.08 V, 105 C, OUT 0.4 V, FB 1.0 ns ahead, and 6.8 ns at 0.7 V (extracted). Not kept.
    19. As 18 with the cascode-bias branches at 20 uA: 10.8 and 8.8 ns there, but 16.8 ns with FB 0.3 ns ahead and 22.8 ns with FB 0.3 ns behind at OUT 0.4 V, and a margin of 51.1 degrees at ss_cold, OUT 0.4 V, where the weak-inversion pairs are fastest (extracted). Not kept.
    20. As 19 with 2.0 pF: margin 55.4 degrees at ss_cold, OUT 0.4 V, extracted, and 39.8 to 46.7 degrees at ss, 1.32 V, -40 C. Not kept.
-   21. As 20 with 2.1 kohm in place of 3.2 kohm: margin 67.9 degrees or more at the corners and at ss and ff, 1.32 V, -40 C, extracted; 12.8 and 10.8 ns at ss, 1.08 V, 105 C, OUT 0.4 and 0.7 V, FB 1.0 ns ahead, 10.8 ns at ff_hot, OUT 0.4 V, FB 0.3 ns ahead, but 18.8 ns at ff, 1.32 V, -40 C there, where each cycle carries 5.9 fC and the band is 0.12 fC. Kept. In the sign-off run of `.ci/run` on a clean clone of commit cb56631 (settled value 40 to 56 ns after the edge): range_settle 17.7, 17.7 and 13.7 ns at tt, ss_cold and ff_hot (15.7, 15.7 and 17.7 ns before), range_settle_states at most 14.8 ns at the corners and 12.8 ns at ff, 1.08 V, 105 C, but 22.8 ns at ss, 1.08 V, 105 C, OUT 0.7 V, and 18.8 ns at ss and ff, 1.32 V, -40 C, OUT 0.4 V, each with FB 0.3 ns ahead; buffer_pm 73.1, 73.8 and 67.9 degrees.
+   21. As 20 with 2.1 kohm in place of 3.2 kohm: margin 67.9 degrees or more at the corners and at ss and ff, 1.32 V, -40 C, extracted; 12.8 and 10.8 ns at ss, 1.08 V, 105 C, OUT 0.4 and 0.7 V, FB 1.0 ns ahead, 10.8 ns at ff_hot, OUT 0.4 V, FB 0.3 ns ahead, but 18.8 ns at ff, 1.32 V, -40 C there, where each cycle carries 5.9 fC and the band is 0.12 fC. Kept. A 20 ps time step read 22.8 ns instead of 10.8 ns for attempt 19's case at ss, 1.08 V, 105 C, OUT 0.4 V, FB 1.0 ns ahead, where one cycle sits at the edge of the band, so the deck keeps 10 ps; at 5 ps the sign-off deck read the same 14.8, 22.8 and 18.8 ns as at 10 ps at tt, OUT 0.4 V, at ss, 1.08 V, 105 C, OUT 0.7 V and at ss, 1.32 V, -40 C, OUT 0.4 V, each with FB 0.3 ns ahead (`signoff sim`, extracted). In the sign-off run of `.ci/run` on a clean clone of commit cb56631 (settled value 40 to 56 ns after the edge): range_settle 17.7, 17.7 and 13.7 ns at tt, ss_cold and ff_hot (15.7, 15.7 and 17.7 ns before), range_settle_states at most 14.8 ns at the corners and 12.8 ns at ff, 1.08 V, 105 C, but 22.8 ns at ss, 1.08 V, 105 C, OUT 0.7 V, and 18.8 ns at ss and ff, 1.32 V, -40 C, OUT 0.4 V, each with FB 0.3 ns ahead; buffer_pm 73.1, 73.8 and 67.9 degrees.
 
 reset_width (at most 150 ps at both ends of the temperature range, every corner)
    1. First build: 170 ps at ss_cold.
